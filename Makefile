@@ -1,0 +1,38 @@
+# Hatpulse -- IR-UWB impulse transmitter hard macro on IHP SG13G2.
+# `make signoff` is the main job; `make check` is what CI runs.
+
+PYTHON ?= python3
+# every configuration in signoff/ (the limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check test signoff signoff-all stim stim-check psd-r1-timed clean
+
+all: check
+
+## tests of the project's own code (PSD tool, func measure, stimulus generator), then every
+## sign-off configuration; signoff/pending lists what is still open
+check: test signoff-all
+
+test: stim-check
+	$(PYTHON) -m pytest -q tests
+
+signoff-all:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+## the main job: the whole sign-off of the macro
+signoff:
+	signoff run signoff/hatpulse.toml
+
+## stimulus patterns (generated files, committed)
+stim:
+	$(PYTHON) bench/stim/gen_patterns.py
+
+stim-check:
+	$(PYTHON) bench/stim/gen_patterns.py --check
+
+## one range-1 psd run at tt, timed (F7); the time goes into docs/design-notes.md by hand
+psd-r1-timed:
+	/usr/bin/time -f "psd range 1 tt: %e s wall" signoff sim signoff/hatpulse.toml psd --corner tt --at rng=1
+
+clean:
+	rm -rf build .pytest_cache

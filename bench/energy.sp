@@ -1,0 +1,48 @@
+* energy: whole Hatpulse, 1 G pulses/s, range 0, PRBS7: supply energy per emitted pulse
+*
+* hatpulse_core (the macro's own wiring, ip/hatpulse.spice) with its three supply groups fed from
+* the macro's VDD pin through ammeters: VDDL (hp_logic), VDDD (hp_drv with its decap), VDDA
+* (hp_sw, the charging path). The energy is taken from the ideal {vdd} source over the whole PRBS7
+* period (windows of bits 8 to 134, from clk rising edge 9 to 136: 127 bit periods, 64 ones) and
+* divided by the 64 emitted pulses: pj_per_pulse. The shares: logic_pj, drv_pj, charge_pj, each at
+* the macro pin's voltage.
+.include ../ip/hatpulse.spice
+.include stim/sources.spice
+.include stim/prbs7.inc
+.param tb=1n tr=20p t0=100p rng=0
+vsup vdd_src 0 {vdd}
+xbond vdd_src VDD hp_bondwire
+vbuf vddb 0 {vdd}
+xbclk clk_i clk vddb 0 hp_srcbuf
+xbdata data_i data vddb 0 hp_srcbuf
+xben en_i en vddb 0 hp_srcbuf
+xbrst rst_i rst_n vddb 0 hp_srcbuf
+vrng rng_i 0 {rng*vdd}
+xbrng rng_i rng vddb 0 hp_srcbuf
+* ammeters between the macro pin and each supply group
+vil VDD vddl 0
+vid VDD vddd 0
+via VDD vdda 0
+xdut clk data en rst_n rng out vddl vddd vdda 0 hatpulse_core
+rant out 0 50
+.csparam tstop={t0+nbits_prbs7*tb}
+.csparam tw0={t0+9*tb}
+.csparam tw1={t0+136*tb}
+.csparam vnom={vdd}
+.save v(VDD) i(vsup) i(vil) i(vid) i(via) v(out)
+.control
+tran 5p $&tstop 0 5p
+let pvdd = -vnom * i(vsup)
+let pl = v(VDD) * i(vil)
+let pd = v(VDD) * i(vid)
+let pa = v(VDD) * i(via)
+meas tran etot integ pvdd from=$&tw0 to=$&tw1
+meas tran elog integ pl from=$&tw0 to=$&tw1
+meas tran edrv integ pd from=$&tw0 to=$&tw1
+meas tran echg integ pa from=$&tw0 to=$&tw1
+let pj_per_pulse = etot / 64 * 1e12
+let logic_pj = elog / 64 * 1e12
+let drv_pj = edrv / 64 * 1e12
+let charge_pj = echg / 64 * 1e12
+print pj_per_pulse logic_pj drv_pj charge_pj
+.endc
