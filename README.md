@@ -45,7 +45,8 @@ kit, estimated wire loads, the shaper's coil as a lumped L with Q = 10).
 Figures from `signoff run signoff/hatpulse.toml` on this circuit (the whole sign-off: every row at
 the five corners, schematic, 3339 s wall on an 8-core machine). That run was made before
 signoff/pending was written, so its verdict line read SIGNOFF FAIL; CI runs the same sign-off with
-the pending list in place (its verdict and time: docs/design-notes.md, Records). **Every figure is from the schematic**; none is from the model or an extracted layout. Corners:
+the pending list in place: on a clean clone it ended SIGNOFF OPEN, function_tt met, with the same
+figures value for value (2905 s; docs/design-notes.md, Records). **Every figure is from the schematic**; none is from the model or an extracted layout. Corners:
 tt (1.2 V, 27 C), ss_cold / ss_hot (1.08 V, -40 / 85 C, slow passives), ff_cold / ff_hot (1.32 V,
 fast passives). Range 0 runs at 100, 200, 500, 1000 Mpps, range 1 at 50, 100, 250, 500 Mpps.
 

@@ -17,13 +17,17 @@ says otherwise; no block is drawn yet, so no figure here comes from an extracted
   signoff/hatpulse.toml psd --corner tt --at rng=1` under /usr/bin/time): **1787 s wall** (29.8 min),
   alongside the range-0 psd run at tt (about 25 min) and, for its first 10 minutes, the func bench
   at tt, on the same 8-core machine. It printed psd_peak -51.99 to -49.85 dBm/MHz, spread 2.15 dB,
-  band 3.95-8.17 GHz (bw10 at least 3.30 GHz), droop_pct 1.66. The feedthrough dummies and the
-  slower g fall made this run about 18 % longer than the first driver's.
+  band 3.95-8.17 GHz (bw10 at least 3.30 GHz), droop_pct 1.66. It took about 18 % longer than the
+  first driver's run, under a different load on the machine; the two causes are not separated.
 - **Whole sign-off run, final circuit.** `signoff run signoff/hatpulse.toml` (every row at the five
   corners, 30 mismatch samples): 3339 s wall (55.6 min) on the 8-core machine, with nothing else
   running; the slowest runs were the range-1 psd runs (about 30 min each). Its figures are README.md's
   table. It was made before signoff/pending existed, so it ended SIGNOFF FAIL.
-- **CI wall time:** see the last record in this file.
+- **CI wall time.** `.ci/run` on a clean clone of the first commit of this circuit, with an empty
+  HOME: **2905 s wall** (48.4 min), over the 30 min aim (listed as `ci_wall_time`). pytest: 78 passed,
+  1 expected failure (the listed band-estimator miss); `signoff run signoff/hatpulse.toml` ended
+  SIGNOFF OPEN with function_tt met, and its spec figures were equal, value for value, to the whole
+  sign-off run above.
 
 ## Failures and their fixes
 
@@ -169,16 +173,25 @@ says otherwise; no block is drawn yet, so no figure here comes from an extracted
 ### Range-0 spread 3.04 dB at tt, over the 3 dB row
 - **What:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0` (final circuit): psd_peak
   -51.45 (100 Mpps), -49.78 (200), -48.41 (500), -50.07 dBm/MHz (1 Gpps); spread 3.035 dB.
-- **Cause (analysis of the printed figures, not yet a run of its own):** the line level goes as
-  (Vc/Tb)^2 times the conversion from the vs step to the output. The tau bench's Vc (448 mV at
-  100 Mpps, 43 mV at 1 Gpps) puts 100 Mpps 0.3 dB above 1 Gpps, but the psd run reads it 1.4 dB below:
-  about 1.7 dB of conversion is lost at the large step. The likely cause is the 80 um base discharge
-  segment leaving its linear region with 0.45 V across it at the start of the discharge (its
-  on-resistance is 9 ohm only at small Vds), which slows the step. The Vc figures already hold the
-  window lost at 1 Gpps (dt_ps 57) and the saturation at 100 Mpps.
+- **Cause (not yet found):** the line level goes as (Vc/Tb)^2 times the conversion from the vs step
+  to the output. The tau bench's Vc (448 mV at 100 Mpps, 43 mV at 1 Gpps, both with the window lost
+  at 1 Gpps and the saturation at 100 Mpps in them) puts 100 Mpps 0.3 dB above 1 Gpps, but the psd
+  run reads it 1.4 dB below: 1.7 dB is unexplained by Vc alone. First candidate, the base discharge
+  segment leaving its linear region at the large step: a scratch block run (hp_dis, hp_bank range 0,
+  hp_shaper, 40 fF on vs, 50 ohm; vs preset by .ic; ideal 46 ps ramps on g up and gb down; the
+  output of a run with vs preset to 0 subtracted) gives a peak |G|^2 / Vc^2 only 0.65 dB lower at
+  450 mV than at 45 mV (0.09 dB at 100 mV, 0.25 dB at 200 mV), so the device's non-linearity
+  explains about 0.65 of the 1.7 dB. The same run shows that the gate edges alone (vs preset to 0)
+  make an output 3.3 times that of the 45 mV step at 5.4 GHz, nearly in phase with it: with these
+  ideal ramps the dummies do not cancel the turn-on charge (vs rises 22 mV). In the macro the
+  driver's own gb edges are timed to g's, and the driver block bench (scratch `drvb.py`) saw only
+  ~2 mV on vs around the discharge at tt; how much turn-on feedthrough is left in the top-rate
+  pulses of the whole circuit is not yet measured and is the second candidate.
 - **Fix:** open. A wider base segment lowers R_on at large Vds but loads g (the energy row has 1.6 %
   margin); a longer tau_p lowers Vc at 100 Mpps and the level at every rate. Listed in
   signoff/pending with this figure.
+- **Run:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0`; scratch `conv/conv2.py`,
+  `conv/conv3.py` (block run above).
 
 ### function missed at the slow corners
 - **What:** the whole sign-off run's func bench: 16 bit errors at ss_cold (range 0, 1 Gpps) and 32 at
