@@ -2,10 +2,11 @@
 # `make signoff` is the main job; `make check` is what CI runs.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff signoff-all stim stim-check psd-r1-timed clean
+.PHONY: all check test signoff signoff-all stim stim-check psd-r1-timed gds crossings clean
 
 all: check
 
@@ -16,7 +17,7 @@ check: test signoff-all
 test: stim-check
 	$(PYTHON) -m pytest -q tests
 
-signoff-all:
+signoff-all: gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 ## the main job: the whole sign-off of the macro
@@ -30,9 +31,18 @@ stim:
 stim-check:
 	$(PYTHON) bench/stim/gen_patterns.py --check
 
-## one range-1 psd run at tt, timed (F7); the time goes into docs/design-notes.md by hand
+## one range-1 psd run at tt, timed (F7); the time goes into doc/design-notes.md by hand
 psd-r1-timed:
 	/usr/bin/time -f "psd range 1 tt: %e s wall" signoff sim signoff/hatpulse.toml psd --corner tt --at rng=1
+
+## each block's shortest bench at the crossed corners, once, outside CI; figures go into
+## doc/design-notes.md by hand
+crossings:
+	signoff run signoff/sweeps/crossings.toml
+
+## the core's layout, build/gds/hp_core.gds, drawn from the kit's PCells ($PYTHON_EXE has klayout)
+gds:
+	$(PYTHON_EXE) layout/hp_core.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,11 +1,4 @@
 * energy: whole Hatpulse, 1 G pulses/s, range 0, PRBS7: supply energy per emitted pulse
-*
-* hatpulse_core (the macro's own wiring, ip/hatpulse.spice) with its three supply groups fed from
-* the macro's VDD pin through ammeters: VDDL (hp_logic), VDDD (hp_drv with its decap), VDDA
-* (hp_sw, the charging path). The energy is taken from the ideal {vdd} source over the whole PRBS7
-* period (windows of bits 8 to 134, from clk rising edge 9 to 136: 127 bit periods, 64 ones) and
-* divided by the 64 emitted pulses: pj_per_pulse. The shares: logic_pj, drv_pj, charge_pj, each at
-* the macro pin's voltage.
 .include ../ip/hatpulse.spice
 .include stim/sources.spice
 .include stim/prbs7.inc
@@ -26,12 +19,14 @@ via VDD vdda 0
 xdut clk data en rst_n rng out vddl vddd vdda 0 hatpulse_core
 rant out 0 50
 .csparam tstop={t0+nbits_prbs7*tb}
+* one PRBS7 period: clk rising edges 9 to 136, 64 pulses
 .csparam tw0={t0+9*tb}
 .csparam tw1={t0+136*tb}
 .csparam vnom={vdd}
 .save v(VDD) i(vsup) i(vil) i(vid) i(via) v(out)
 .control
 tran 5p $&tstop 0 5p
+* total from the ideal source, shares at the macro pin's voltage
 let pvdd = -vnom * i(vsup)
 let pl = v(VDD) * i(vil)
 let pd = v(VDD) * i(vid)

@@ -1,21 +1,12 @@
-* shaper: block bench of the pulse shaper at each range's discharge resistance (no row; printed)
-*
-* hp_dis + hp_bank + hp_shaper, small signal. The discharge step reaches the shaper as a Thevenin
-* step Vc/(j 2 pi f) behind R_on (in parallel with the bank): here the AC source sits in the source
-* lead of hp_dis (its VSS port), with the segments that conduct in each range held on, so
-* out/v(src) = H(f) and the output spectrum of a step Vc is |G(f)|^2 = Vc^2 |H|^2 / (2 pi f)^2.
-* Available power of that step: (Vc / 2 pi f)^2 / (4 R_on), so the power share at the shaper's
-* output is k(f) = 4 R_on |H(f)|^2 / 50.
-* R_on is read from a copy of hp_dis biased the same way with 20 mV on vs.
-* Prints, per range r: ron<r> (ohm), k<r> at the peak of |G|^2, fpk<r>_ghz, flo<r>_ghz, fhi<r>_ghz,
-* bw<r>_ghz (the -10 dB span of |G|^2 around its peak) and rej<r>_db (|G(f_pk)|^2 / |G(2 GHz)|^2).
+* shaper: block bench of the pulse shaper at each range's discharge resistance (printed, no row)
 .include ../ip/hp_dis.spice
 .include ../ip/hp_bank.spice
 .include ../ip/hp_shaper.spice
 .param vdd=1.2
 
 vgate on 0 {vdd}
-* range 0: base segment on (g), range-1 segment off, Ce1 out; dummies off
+* the AC source sits in hp_dis's source lead, so out / v(src) is H(f) of the discharge step
+* range 0: base segment on (g), range-1 segment off, Ce1 out, dummies off
 vsrc0 src0 0 dc 0 ac 1
 xdis0 on 0 0 0 vs0 src0 hp_dis
 xbank0 vs0 0 0 hp_bank
@@ -55,6 +46,7 @@ op
 let ron0 = 0.02 / (-i(vt0))
 let ron1 = 0.02 / (-i(vt1))
 * |H| at the peak from |G|^2 = |H|^2 / f^2 (in dB): |H| = 10^((pk + 20 log f)/20)
+* power share k = 4 R_on |H|^2 / 50 at the peak
 let k0 = 4 * ron0 * (10^((ac1.pk0 + 20 * log10(ac1.fpk0)) / 20))^2 / 50
 let k1 = 4 * ron1 * (10^((ac1.pk1 + 20 * log10(ac1.fpk1)) / 20))^2 / 50
 let fpk0_ghz = ac1.fpk0 / 1e9

@@ -1,18 +1,9 @@
-* tau: precharge time constant tau_p and the lost window dt of range {rng} (F3), kick (F2)
-*
-* The whole macro (hp_logic + hp_drv + hp_sw + hp_bank, loaded by hp_dis and hp_shaper) charges an
-* empty bank once (pattern 'single': one 1 bit after reset and idle bits) at the lowest and at the
-* top rate of the range. Vc is vs at the moment g starts to rise (10 % of VDD), the end of the
-* charge window. With Vc = Vdd (1 - exp(-(Tpc - dt)/tau_p)) and Tpc = Tb/4 at both rates:
-*   x = -ln(1 - Vc/Vdd) = (Tpc - dt)/tau_p  ->  tau_p = (Tpc_lo - Tpc_hi)/(x_lo - x_hi),
-*   dt = Tpc_lo - tau_p x_lo.
-* Prints tau_ratio = tau_p / Tpc at the lowest rate (row >= 1.35), tau_ns, dt_ps, vc_lo_mv,
-* vc_hi_mv, and at the top rate kick_mv (how far vs falls below 0 within 200 ps of g's falling
-* edge: the same-sign feedthrough step) and kick_pct (kick_mv against vc_hi_mv, budget 8 %).
+* tau: precharge time constant tau_p, lost window dt and feedthrough kick of range {rng}
 .include common.inc
 .include stim/single.inc
 .param tb=10n tr=20p t0=100p rng=0
 vdsel data_s data_i 0
+vesel en_s en_i 0
 .csparam tstop={t0+nbits_single*tb}
 .csparam r1sel={rng}
 .csparam vnom={vdd}
@@ -40,9 +31,11 @@ tran 2p $&tstop 0 2p
 meas tran tgr_hi when v(xdut.xcore.g)=$&v10 rise=1
 meas tran tgf_hi when v(xdut.xcore.g)=$&v50 fall=1
 meas tran vc_hi find v(xdut.xcore.vs) at=$&tgr_hi
+* kick: how far vs dips below 0 just after g falls
 let tk0 = tgf_hi - 20e-12
 let tk1 = tgf_hi + 200e-12
 meas tran vkick min v(xdut.xcore.vs) from=$&tk0 to=$&tk1
+* Vc = Vdd (1 - exp(-(Tb/4 - dt)/tau_p)) at both rates gives tau_p and dt
 let x_lo = -ln(1 - tran1.vc_lo / vnom)
 let x_hi = -ln(1 - vc_hi / vnom)
 let tau = (tb_lo - tb_hi) / 4 / (x_lo - x_hi)

@@ -1,30 +1,18 @@
-"""Bit-error count of the func bench (F6): a 1 bit counts only by energy after the discharge.
-
-For each bit k after the first N_DROP (sampled at clk rising edge k: data d_k, en e_k,
-expected pulse x_k = d_k*e_k):
-    E_k = integral of v(out)^2 / R dt, from the discharge (the clk falling edge of cycle
-          k+1) to the next charge (clk rising edge k+2);
-    mean1 = mean of E_k over x_k = 1;
-    error if x_k = 1 and E_k <= mean1/2, or x_k = 0 and E_k > mean1/2.
-Floor: the mean after-discharge pulse (windows from clk falling edge k+1 to clk rising
-edge k+2, mean over 1 bits - mean over 0 bits), zero-padded to Tb, gives the lines at n/Tb
-through the same OOK formula (p = 0.5); if its peak line (floor_psd) is below FLOOR_DBM,
-every expected 1 is an error.
-
-CLI: python3 -m hatpulse.func [--out N --clk N --data N --en N] A.raw [B.raw ...]
-prints per file rate_mpps, ones, errors, floor_psd, then bit_errors over all files.
-"""
+"""Bit-error count of the func bench, on one-bit windows placed at the pulse's measured latency."""
 
 import sys
 
 import numpy as np
 
-from .psd import (MIN_WINDOWS, N_DROP, NAMES, R_LOAD, PsdError, Timing, arg_parser, dbm,
-                  line_grid, line_power, signals, windows_mean)
+from .psd import (MIN_WINDOWS, NAMES, PULSE_SPAN, R_LOAD, PsdError, Timing, arg_parser, dbm,
+                  isolated_pulse, line_grid, line_power, signals)
 from .raw import RawError, read_tran
 
 FLOOR_DBM = -56.0     # dBm/MHz, the lowest PSD peak the specification allows
-SILENT_DBM = -999.0   # floor_psd reported for an after-discharge pulse of exactly zero
+SILENT_DBM = -999.0   # floor_psd reported for a windowed pulse of exactly zero
+LATE_MAX = 0.5        # bit periods, the latest window start accepted; a later window
+                      # would hold more of the next bit's slot than of its own
+NEAR = 0.01           # placements within 1 % of the most energy are equally good
 
 
 def integral(t, y, a, b):
@@ -33,39 +21,78 @@ def integral(t, y, a, b):
     return np.interp(b, t, c) - np.interp(a, t, c)
 
 
+def latency(h, dt, t_high, tb):
+    """Start of the bit's window after its discharge edge, from the isolated pulse h (step
+    dt, from the charge's clk rising edge): the middle of the Tb-long placements, starting
+    from the discharge edge up to the next bit's, that hold within NEAR of the most of h's
+    energy. 0 when h holds nothing after the discharge edge."""
+    n = int(round(tb / dt))
+    start = int(round(t_high / dt)) + np.arange(n + 1)
+    c = np.concatenate(([0.0], np.cumsum(h**2)))
+    e = c[start + n] - c[start]
+    best = float(np.max(e))
+    if not best > 1e-12 * c[-1]:
+        return 0.0
+
+    # the run of near-best placements around the best one
+    near = e >= (1 - NEAR) * best
+    lo = hi = int(np.argmax(e))
+    while lo > 0 and near[lo - 1]:
+        lo -= 1
+    while hi < n and near[hi + 1]:
+        hi += 1
+    return 0.5 * (lo + hi) * dt
+
+
 def check(t, out, tim):
-    """Bit-error check of one transient: dict of rate_mpps, ones, errors, floor_psd, and
-    per-bit arrays k, x, energy, err."""
-    k = np.arange(N_DROP, len(tim.rise) - 2)               # bits with clk rising edge k+2
+    """Bit-error check of one transient: dict of rate_mpps, ones, errors, floor_psd,
+    latency_ps, late, and per-bit arrays k, x, energy, err.
+
+    Bit k's energy is that of v(out) into R_LOAD over one bit period from its discharge
+    edge (the clk falling edge of cycle k+1) plus the latency. A 1 bit below half the mean
+    1-bit energy, or a 0 bit above it, is an error. Every expected 1 is an error when the
+    windowed pulse's line peak lies below FLOOR_DBM, or when the latency passes LATE_MAX
+    bit periods: the pulses then come a bit late.
+    """
+    late_max = LATE_MAX * tim.tb
+    k = np.arange(tim.n_lead, len(tim.rise) - 1)
     k = k[np.isfinite(tim.fall[k + 1])]
+    k = k[tim.fall[k + 1] + late_max + tim.tb <= tim.t_end]
     if len(k) < MIN_WINDOWS:
         raise PsdError("%d checkable bits after the first %d, need %d"
-                       % (len(k), N_DROP, MIN_WINDOWS))
+                       % (len(k), tim.n_lead, MIN_WINDOWS))
     x = tim.x[k]
     if not np.any(x == 1):
         raise PsdError("no expected 1 bits among %d checked" % len(k))
     if not np.any(x == 0):
         raise PsdError("no expected 0 bits among %d checked: the floor needs both" % len(k))
-    a, b = tim.fall[k + 1], tim.rise[k + 2]                # discharge .. next charge
-    e = integral(t, out**2 / R_LOAD, a, b)                 # E_k, J
+
+    # latency of the isolated pulse; it must reach the next bit's window
+    h, _, dt = isolated_pulse(t, out, tim, tim.t_high + max(PULSE_SPAN, 2 * tim.tb))
+    lat = latency(h, dt, tim.t_high, tim.tb)
+    late = lat > late_max
+    lat_used = min(lat, late_max)
+
+    # bit energies
+    a = tim.fall[k + 1] + lat_used
+    e = integral(t, out**2 / R_LOAD, a, a + tim.tb)
     mean1 = float(np.mean(e[x == 1]))
     if not np.isfinite(mean1):
         raise PsdError("non-finite 1-bit energy")
     err = np.where(x == 1, e <= 0.5 * mean1, e > 0.5 * mean1)
 
-    # floor: the mean after-discharge pulse through the line formula
-    tau, n_max = line_grid(tim.tb)                         # one Tb, uniform
-    na = min(int(np.floor(np.min(b - a) / (tau[1] - tau[0]))) + 1, len(tau))
-    h = np.zeros_like(tau)
-    h[:na] = (windows_mean(t, out, a[x == 1], tau[:na])
-              - windows_mean(t, out, a[x == 0], tau[:na]))
-    g_abs = (tau[1] - tau[0]) * np.abs(np.fft.fft(h)[1:n_max + 1])   # |G(n/Tb)|, padded to Tb
+    # floor: the lines of the isolated pulse within its window
+    n = int(round(tim.tb / dt))
+    i0 = int(round((tim.t_high + lat_used) / dt))
+    _, n_max = line_grid(tim.tb)
+    g_abs = dt * np.abs(np.fft.fft(h[i0:i0 + n])[1:n_max + 1])
     p_pk = float(np.max(line_power(g_abs, tim.tb)))
     floor_psd = float(dbm(p_pk)) if p_pk > 0 else SILENT_DBM
-    if floor_psd < FLOOR_DBM:
-        err = err | (x == 1)                               # every expected 1 fails
+    if floor_psd < FLOOR_DBM or late:
+        err = err | (x == 1)
     return {"rate_mpps": 1e-6 / tim.tb, "ones": int(np.sum(x == 1)),
             "errors": int(np.sum(err)), "floor_psd": max(floor_psd, SILENT_DBM),
+            "latency_ps": lat * 1e12, "late": bool(late),
             "k": k, "x": x, "energy": e, "err": err}
 
 
@@ -93,6 +120,7 @@ def main(argv=None):
         print("ones = %d" % r["ones"])
         print("errors = %d" % r["errors"])
         print("floor_psd = %.4f" % r["floor_psd"])
+        print("latency_ps = %.1f" % r["latency_ps"])
     print("bit_errors = %d" % sum(r["errors"] for r in res))
     return 0
 

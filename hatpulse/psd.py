@@ -1,24 +1,4 @@
-"""PSD tool: discrete-line PSD peak and -10 dB band of the Hatpulse output from one transient.
-
-Timing. Threshold = midpoint of clk's min and max. Bit k is sampled at clk rising edge k
-(data and en read there, x_k = d_k*e_k); its charge starts at clk rising edge k+1 and its
-discharge (the emitted pulse) at the clk falling edge that follows. Tb = median spacing of
-the rising edges; the first N_DROP bits are dropped.
-
-Lines (OOK, eq. 1 of the LMPC paper at p = 0.5). Windows of one Tb open at each rising
-edge that starts a bit's charge. Their periodic mean m(tau) = p_m * sum_j g(tau + j*Tb)
-holds every pulse's tail, whatever the bit order (p_m: share of ones over the windows).
-Its Fourier coefficients c_n give |G(n/Tb)| = Tb*|c_n|/p_m, and
-    P_n = (2p^2/Tb^2 + 2p(1-p)*B/Tb) * |G(f_n)|^2 / R,   B = 1 MHz, R = 50 ohm,
-    psd_peak = max_n 10*log10(P_n / 1 mW)  [dBm/MHz], n >= 1, f_n <= F_MAX.
-
-Band. g_bar = mean of windows opening on a 1 - mean of windows opening on a 0, each window
-from the charge's rising edge to BAND_TAIL after the discharge edge. G(f) by zero-padded
-FFT; the band is the contiguous span around the maximum of |G|^2 within 10 dB of it.
-
-CLI: python3 -m hatpulse.psd [--out N --clk N --data N --en N] A.raw [B.raw ...]
-prints `name = value` lines per file, then spread_db over the files.
-"""
+"""PSD tool: line PSD peak and -10 dB band of the Hatpulse output from one ngspice transient."""
 
 import argparse
 import sys
@@ -30,12 +10,15 @@ from .raw import RawError, read_tran
 R_LOAD = 50.0        # ohm, antenna port
 B_REF = 1e6          # Hz, PSD reference bandwidth (dBm/MHz)
 P_ONE = 0.5          # share of ones the line formula assumes
-N_DROP = 8           # first bits dropped (reset, start-up)
+N_RESET = 2          # first bits, sampled while rst_n is low: they emit nothing
+LEAD_TIME = 8e-9     # s, bits sampled this early are dropped (reset, settling, tails)
 MIN_WINDOWS = 16     # fewest usable windows accepted
+PULSE_SPAN = 8e-9    # s, the isolated pulse reaches at least this far past the discharge edge
+LINE_TOL_DB = 0.5    # isolated pulse against the lines, within the band
+COND_MAX = 1e6       # worst condition number of the regression's design
 F_MAX = 20e9         # lines and the resampling grid cover up to here
 DT = 2e-12           # resampling step: Nyquist 250 GHz, far above F_MAX
 DF_MAX = 10e6        # band grid spacing, at most
-BAND_TAIL = 3e-9     # band windows run this long after the discharge edge
 F_REJ = 2e9          # the rejection frequency
 MIN_SWING = 0.1      # V, clk swing below this has no edges
 EDGE_TOL = 0.1       # every rising-edge spacing within 10 % of Tb
@@ -51,6 +34,15 @@ class PsdError(ValueError):
 
 # ---------------------------------------------------------------- timing
 
+def lead_bits(tb):
+    """Bits dropped at the start of a transient of bit period tb.
+
+    The stimulus generator writes the same number of lead-in bits (the last bits of the
+    pattern's period), so that the windows left are whole periods.
+    """
+    return max(N_RESET + 1, int(np.ceil(LEAD_TIME / tb - 1e-3)))    # rounding-safe ceil
+
+
 def crossings(t, v, level):
     """Rising and falling crossing times of v through level, linear between points."""
     above = v >= level
@@ -65,7 +57,8 @@ class Timing:
 
     rise[k]: clk rising edge k (bit k sampled, bit k-1's charge starts);
     fall[k]: the first falling edge after rise[k] (before rise[k+1]), NaN if none;
-    x[k]: expected pulse of bit k = data*en at rise[k]; tb, t_high: medians; t_end.
+    x[k]: expected pulse of bit k = data*en at rise[k], 0 for the reset bits;
+    tb, t_high: medians; n_lead: bits dropped; t_end.
     """
 
     def __init__(self, t, clk, data, en=None):
@@ -93,11 +86,13 @@ class Timing:
         d = np.interp(rise, t, data) > level               # data at clk rising edge k
         e = np.ones_like(d) if en is None else np.interp(rise, t, en) > level
         self.x = (d & e).astype(float)                     # expected pulse x_k
+        self.x[:N_RESET] = 0.0                             # the flop is held at 0 in reset
+        self.n_lead = lead_bits(self.tb)
         self.t_end = float(t[-1])
 
     def charged(self, length):
-        """Bits k >= N_DROP whose window [rise[k+1], rise[k+1] + length] lies in the data."""
-        k = np.arange(N_DROP, len(self.rise) - 1)
+        """Bits k >= n_lead whose window [rise[k+1], rise[k+1] + length] lies in the data."""
+        k = np.arange(self.n_lead, len(self.rise) - 1)
         return k[self.rise[k + 1] + length <= self.t_end]
 
 
@@ -112,7 +107,8 @@ def windows_mean(t, v, starts, tau):
 # ---------------------------------------------------------------- lines
 
 def line_power(g_abs, tb, p=P_ONE):
-    """OOK line power P_n (W) for pulse spectrum |G(f_n)| (V*s) at period tb."""
+    """OOK line power P_n (W) for pulse spectrum |G(f_n)| (V*s) at period tb, eq. 1 of the
+    limited monocycle precharge paper: P_n = (2p^2/Tb^2 + 2p(1-p)*B/Tb)*|G(f_n)|^2/R."""
     return (2 * p**2 / tb**2 + 2 * p * (1 - p) * B_REF / tb) * g_abs**2 / R_LOAD
 
 
@@ -128,37 +124,93 @@ def line_grid(tb):
 
 
 def lines(t, out, tim):
-    """Lines at f_n = n/Tb, n = 1..n_max: returns (f_n, |G(f_n)|, P_n in W, p_m, windows)."""
+    """Lines at f_n = n/Tb, n = 1..n_max: returns (f_n, |G(f_n)|, P_n in W, p_m, windows).
+
+    Windows of one Tb open at each clk rising edge that starts a bit's charge. Their periodic
+    mean m(tau) = p_m*sum_j g(tau + j*Tb) holds every pulse's tail whatever the bit order,
+    so |G(n/Tb)| = Tb*|c_n|/p_m from its Fourier coefficients c_n (p_m: share of ones).
+    """
     k = tim.charged(tim.tb)
     if len(k) < MIN_WINDOWS:
         raise PsdError("%d full windows after the first %d bits, need %d"
-                       % (len(k), N_DROP, MIN_WINDOWS))
-    p_m = float(np.mean(tim.x[k]))                         # share of ones over the windows
+                       % (len(k), tim.n_lead, MIN_WINDOWS))
+    p_m = float(np.mean(tim.x[k]))
     if p_m == 0:
         raise PsdError("no 1 bits in the %d windows used" % len(k))
     tau, n_max = line_grid(tim.tb)
-    m = windows_mean(t, out, tim.rise[k + 1], tau)         # periodic mean, holds all tails
-    c = np.fft.fft(m) / len(tau)                           # Fourier series coefficients c_n
+    m = windows_mean(t, out, tim.rise[k + 1], tau)
+    c = np.fft.fft(m) / len(tau)
     n = np.arange(1, n_max + 1)
-    g_abs = tim.tb * np.abs(c[n]) / p_m                    # |G(n/Tb)| = Tb*|c_n|/p_m
+    g_abs = tim.tb * np.abs(c[n]) / p_m
     return n / tim.tb, g_abs, line_power(g_abs, tim.tb), p_m, len(k)
 
 
+# ---------------------------------------------------------------- isolated pulse
+
+def isolated_pulse(t, out, tim, span):
+    """Pulse of one 1 bit by least squares on the known bits: (h, p, dt).
+
+    h starts at the clk rising edge that opens the bit's charge and is at least `span`
+    long, in whole bit periods; p is the part of every window that does not follow the
+    data. With h cut into Tb-long pieces h_j, the window of bit m holds
+        y_m(tau) = sum_j x_(m-j)*h_j(tau) + p(tau),
+    one regression whose design is the same for every tau.
+    """
+    k = tim.charged(tim.tb)
+    nseg = int(np.ceil(span / tim.tb - 1e-6))
+    need = max(MIN_WINDOWS, 2 * (nseg + 1))
+    if len(k) < need:
+        raise PsdError("%d windows for a pulse of %d bit periods, need %d"
+                       % (len(k), nseg, need))
+    ones = int(np.sum(tim.x[k]))
+    if ones == 0 or ones == len(k):
+        raise PsdError("need 1 and 0 bits for the pulse regression: %d ones, %d zeros"
+                       % (ones, len(k) - ones))
+
+    # design: bits m, m-1, ... and a constant
+    lag = k[:, None] - np.arange(nseg)[None, :]
+    bits = np.where(lag >= 0, tim.x[np.maximum(lag, 0)], 0.0)
+    design = np.column_stack((bits, np.ones(len(k))))
+    sv = np.linalg.svd(design, compute_uv=False)
+    with np.errstate(divide="ignore"):
+        cond = sv[0] / sv[-1]
+    if not cond <= COND_MAX:
+        raise PsdError("singular regression: this bit pattern cannot tell a pulse of %d bit "
+                       "periods from the part that does not follow the data (condition "
+                       "number %.3g)" % (nseg, cond))
+
+    tau, _ = line_grid(tim.tb)
+    y = np.array([np.interp(s + tau, t, out) for s in tim.rise[k + 1]])
+    coef = np.linalg.lstsq(design, y, rcond=None)[0]
+    return coef[:nseg].ravel(), coef[nseg], float(tau[1] - tau[0])
+
+
+def line_check(h, dt, tb, f_n, g_n, f_lo, f_hi):
+    """Worst difference (dB) of |H(f_n)| against the lines |G(f_n)| within [f_lo, f_hi].
+
+    A pulse longer than h, or output that does not follow the bits, puts into the lines
+    what h lacks; past LINE_TOL_DB this is an error, not a band.
+    """
+    n = int(round(tb / dt))
+    fold = h.reshape(-1, n).sum(axis=0)                    # H(n/Tb) is that of the folded h
+    h_abs = dt * np.abs(np.fft.fft(fold))[1:len(f_n) + 1]
+    inside = (f_n >= f_lo) & (f_n <= f_hi)
+    if not np.any(inside):
+        raise PsdError("no line within the -10 dB band (%.3f to %.3f GHz) to check the "
+                       "pulse against" % (f_lo / 1e9, f_hi / 1e9))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        dev = 20 * np.log10(h_abs[inside] / g_n[inside])
+    dev = np.where(np.isfinite(dev), dev, np.inf)
+    i = int(np.argmax(np.abs(dev)))
+    if not abs(dev[i]) <= LINE_TOL_DB:
+        raise PsdError("the isolated pulse misses the line at %.3f GHz by %+.2f dB (limit "
+                       "%.1f dB): a pulse longer than the %.1f ns regressed, or output that "
+                       "does not follow the bits" % (f_n[inside][i] / 1e9, dev[i],
+                                                      LINE_TOL_DB, len(h) * dt * 1e9))
+    return float(dev[i])
+
+
 # ---------------------------------------------------------------- band
-
-def mean_pulse(t, out, tim):
-    """g_bar = mean window after a 1 - mean window after a 0, from the charge's rising edge
-    to BAND_TAIL past the discharge edge; returns (g_bar, dt)."""
-    length = tim.t_high + BAND_TAIL
-    k = tim.charged(length)
-    one, zero = k[tim.x[k] == 1], k[tim.x[k] == 0]
-    if len(one) == 0 or len(zero) == 0:
-        raise PsdError("band windows need 1 and 0 bits: %d ones, %d zeros"
-                       % (len(one), len(zero)))
-    tau = np.arange(int(np.ceil(length / DT)) + 1) * DT
-    g = windows_mean(t, out, tim.rise[one + 1], tau) - windows_mean(t, out, tim.rise[zero + 1], tau)
-    return g, DT
-
 
 def spectrum(g, dt, df_max=DF_MAX):
     """Zero-padded transform of pulse g (step dt): (f, G(f)) with spacing <= df_max."""
@@ -205,16 +257,18 @@ def signals(plot, names=None):
 
 
 def analyse(plot, names=None):
-    """All figures of one transient plot, as a dict (see FIGURES); raises PsdError."""
+    """All figures of one transient plot, as a dict (FIGURES and line_dev_db); raises PsdError."""
     t, out, clk, data, en = signals(plot, names)
     tim = Timing(t, clk, data, en)
     f_n, g_n, p_n, p_m, nwin = lines(t, out, tim)
-    b = band(*mean_pulse(t, out, tim))
+    h, _, dt = isolated_pulse(t, out, tim, tim.t_high + PULSE_SPAN)
+    b = band(h, dt)
+    dev = line_check(h, dt, tim.tb, f_n, g_n, b["f_lo"], b["f_hi"])
     fig = {"rate_mpps": 1e-6 / tim.tb,
            "psd_peak": float(dbm(np.max(p_n))),
            "f_peak_ghz": b["f_peak"] / 1e9, "bw10_ghz": b["bw10"] / 1e9,
            "f_lo_ghz": b["f_lo"] / 1e9, "f_hi_ghz": b["f_hi"] / 1e9,
-           "rej_2g_db": b["rej_2g_db"]}
+           "rej_2g_db": b["rej_2g_db"], "line_dev_db": dev}
     bad = [k for k, v in fig.items() if not np.isfinite(v)]
     if bad:
         raise PsdError("non-finite figure(s): %s" % ", ".join(bad))

@@ -3,9 +3,9 @@ ngspice-format raw writer (binary and ascii), so the tools run on files with kno
 
 A transient has the macro's pins as the PSD tool reads them: clk (1.2 V, 20 ps edges, high
 for Tb/4), data and en (changing at clk falling edges), and out = the sum of one pulse per
-expected 1 bit, placed at the discharge: the clk falling edge one cycle after the bit is
-sampled. The time grid is non-uniform like ngspice's: fine on edges and pulses, coarse
-elsewhere.
+expected 1 bit after the two reset bits, placed at the discharge: the clk falling edge one
+cycle after the bit is sampled. The time grid is non-uniform like ngspice's: fine on edges
+and pulses, coarse elsewhere.
 """
 
 import os
@@ -197,33 +197,49 @@ def repeat(period, n):
     return [period[k % len(period)] for k in range(n)]
 
 
+def lead_in(rate):
+    """Bits dropped at the start, written out here, not taken from the tool: those sampled
+    in the first 8 ns, but at least the 2 reset bits plus one."""
+    return max(3, int(np.ceil(8e-9 * rate - 1e-3)))
+
+
+def pattern(period, rate, periods=2):
+    """Bits as the stimulus generator lays them out: the lead-in of `rate` (the period's
+    last bits), whole periods, then 2 zeros. The analysed bits are lead_in(rate) ..
+    lead_in(rate) + periods*len(period) - 1."""
+    nl = lead_in(rate)
+    return list(period[-nl:]) + list(period) * periods + [0, 0]
+
+
 # ---------------------------------------------------------------- transients
 
-N_EDGES = 72    # rising edges: bits 8..69 fill 62 line windows, two whole PRBS5 periods
+N_RESET = 2     # bits sampled while the flop is held in reset: no pulse
 
 
 def transient(rate, bits, pulse, en=None, at="fall", common=None, extra=(), missing=(),
-              scale=None, n_edges=N_EDGES, fine=2e-12):
+              scale=None, n_edges=None, fine=2e-12):
     """Macro-pin waveforms as a dict name -> array (time first).
 
-    bits[k] is sampled at clk rising edge k (r_k = T0 + k*Tb, edge midpoints); for each k
-    with bits[k]*en[k] = 1 (or k in `extra`, and not in `missing`), pulse(t - t_ref) is
-    added with t_ref = the clk falling edge of cycle k+1 (at="fall", the discharge) or
-    rising edge k+1 (at="rise", the charge start). `common` is added after every clk
-    rising edge whatever the data; scale = {k: factor} scales bit k's pulse. The file
-    ends 0.9*Tb after the last rising edge.
+    bits[k] is sampled at clk rising edge k (r_k = T0 + k*Tb, edge midpoints), k = 0 ..
+    n_edges - 1 (default: every bit given); for each k >= N_RESET with bits[k]*en[k] = 1
+    (or k in `extra`, and not in `missing`), pulse(t - t_ref) is added with t_ref = the
+    clk falling edge of cycle k+1 (at="fall", the discharge) or rising edge k+1 (at="rise",
+    the charge start). `common` is added after every clk rising edge whatever the data;
+    scale = {k: factor} scales bit k's pulse. The file ends 0.9*Tb after the last rising
+    edge.
     """
     tb = 1.0 / rate
     th = tb / 4
     t0 = tb / 2
-    n = n_edges
+    n = len(bits) if n_edges is None else n_edges
     bits = np.asarray(bits[:n], dtype=float)
     en = np.ones(n) if en is None else np.asarray(en[:n], dtype=float)
     r = t0 + tb * np.arange(n + 1)               # rising edge midpoints (r[n] is past the end)
     fa = r + th                                  # falling edge midpoints
     t_end = r[n - 1] + 0.9 * tb
     x = bits * en
-    fire = [k for k in range(n - 1) if (x[k] == 1 or k in extra) and k not in missing]
+    fire = [k for k in range(N_RESET, n - 1)
+            if (x[k] == 1 or k in extra) and k not in missing]
     ref = {"fall": fa, "rise": r}[at]
 
     # time grid: coarse, plus the edge corners, plus fine spans on edges and pulses

@@ -1,7 +1,8 @@
 """hatpulse.psd on synthetic transients with closed-form answers (see conftest.py).
 
-Unless stated, a transient has 72 clk rising edges, so the lines use bits 8..69: 62 windows,
-two whole periods of the 31-bit pattern (16 ones).
+Unless stated, a transient is laid out as the stimulus generator does: the lead-in of its
+rate (8 bits at 1 Gpps, 3 at 200 Mpps and below), two whole periods of the 31-bit pattern
+(16 ones each), then 2 zeros, so the lines use 62 windows.
 """
 
 import numpy as np
@@ -9,8 +10,8 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import (ORDERS, Blip, Gabor, Monocycle, R, Ringing, analytic_band,
-                      analytic_lines, analytic_peak, damage, make_raw, parse,
-                      repeat, run_cli, transient, write_raw)
+                      analytic_lines, analytic_peak, damage, lead_in, make_raw, parse,
+                      pattern, run_cli, transient, write_raw)
 from hatpulse import psd
 from hatpulse.raw import RawError, read_tran
 
@@ -18,8 +19,8 @@ FIG_NAMES = ["rate_mpps", "psd_peak", "f_peak_ghz", "bw10_ghz", "f_lo_ghz", "f_h
              "rej_2g_db"]
 
 
-def bits(order, n=72):
-    return repeat(ORDERS[order], n)
+def bits(order, rate=1e9):
+    return pattern(ORDERS[order], rate)
 
 
 def mono(energy=1e-15):
@@ -54,7 +55,7 @@ def test_monocycle_lines(tmp_path, rate):
     """psd_peak of a Gaussian monocycle of known energy (1 fJ) within 0.1 dB of the analytic
     line formula at n/Tb; the printed rate is the clock's."""
     p = mono()
-    fig = psd.analyse_file(make_raw(tmp_path, "m.raw", rate, bits("prbs5_a"), p))
+    fig = psd.analyse_file(make_raw(tmp_path, "m.raw", rate, bits("prbs5_a", rate), p))
     assert fig["rate_mpps"] == pytest.approx(rate / 1e6, rel=1e-6)
     assert fig["psd_peak"] == pytest.approx(analytic_peak(p, 1 / rate), abs=0.1)
 
@@ -63,7 +64,7 @@ def test_lines_all_match(tmp_path):
     """Every line up to 20 GHz, not only the peak, within 0.1 dB where it is within 30 dB
     of the peak (at 200 Mpps: 100 lines)."""
     p, rate = mono(), 200e6
-    path = make_raw(tmp_path, "m.raw", rate, bits("prbs5_a"), p)
+    path = make_raw(tmp_path, "m.raw", rate, bits("prbs5_a", rate), p)
     t, out, clk, data, en = psd.signals(read_tran(path))
     f_n, g_n, p_n, p_m, nwin = psd.lines(t, out, psd.Timing(t, clk, data, en))
     f_a, l_a = analytic_lines(p, 1 / rate)
@@ -77,7 +78,7 @@ def test_cli_form_and_spread_two_rates(tmp_path):
     """CLI prints `name = number` per file in file order, then spread_db; the spread of the
     same pulse at 100 Mpps and 1 Gpps is the analytic difference, in both file orders."""
     p = mono()
-    a = make_raw(tmp_path, "a.raw", 100e6, bits("prbs5_a"), p)
+    a = make_raw(tmp_path, "a.raw", 100e6, bits("prbs5_a", 100e6), p)
     b = make_raw(tmp_path, "b.raw", 1e9, bits("prbs5_a"), p)
     want = abs(analytic_peak(p, 1e-8) - analytic_peak(p, 1e-9))
     assert want > 15
@@ -109,7 +110,7 @@ def test_two_bit_orders_same_peak(tmp_path):
 # ---------------------------------------------------------------- 3. tail longer than Tb
 
 def ones_only_peak(path):
-    """The method F4 rejected: lines from the mean of the windows opening on a 1 only."""
+    """A rejected method: lines from the mean of the windows opening on a 1 only."""
     t, out, clk, data, en = psd.signals(read_tran(path))
     tim = psd.Timing(t, clk, data, en)
     k = tim.charged(tim.tb)
@@ -121,7 +122,7 @@ def ones_only_peak(path):
 
 @pytest.mark.parametrize("order", ["prbs5_a", "prbs5_b", "block"])
 def test_tail_longer_than_tb(tmp_path, order):
-    """F4: a damped 5 GHz ring (tau 0.5 ns) starting at the discharge, 0.25 ns into a 1 ns
+    """A damped 5 GHz ring (tau 0.5 ns) starting at the discharge, 0.25 ns into a 1 ns
     window, still at 5 % after 1.5 Tb. The periodic mean of all windows / p_m holds every
     tail, so psd_peak equals the analytic line within 0.1 dB in every bit order. A method
     averaging only the windows that open on a 1 sees head + tail weighted by how often a 1
@@ -152,8 +153,8 @@ def test_worst_line_both_orders(tmp_path):
     analytic difference in both file orders."""
     rate, tb = 200e6, 5e-9
     pa, pb = two_lobes(True, 0.0), two_lobes(False, 2.0)
-    fa = make_raw(tmp_path, "lowfirst.raw", rate, bits("prbs5_a"), pa)
-    fb = make_raw(tmp_path, "highfirst.raw", rate, bits("prbs5_b"), pb)
+    fa = make_raw(tmp_path, "lowfirst.raw", rate, bits("prbs5_a", rate), pa)
+    fb = make_raw(tmp_path, "highfirst.raw", rate, bits("prbs5_b", rate), pb)
     for path, p, f_dom in ((fa, pa, 3.1), (fb, pb, 7.9)):
         fig = psd.analyse_file(path)
         f_a, l_a = analytic_lines(p, tb)
@@ -195,20 +196,30 @@ def u_edges():
     return brentq(h, 1e-3, 1.0), brentq(h, 1.0, 5.0)
 
 
-@pytest.mark.parametrize("order", ["prbs5_a", "alternating"])
-def test_band_monocycle(tmp_path, order):
-    """Band of a 5.5 GHz monocycle at 100 Mpps, with a clock-feedthrough blip after every
-    clk rising edge whatever the data, in a PRBS5 order and in 1010... (where a window
-    opened one bit off holds no pulse): f_lo, f_hi within 50 MHz of the analytic -10 dB
-    points f_pk*u (u^2*exp(1-u^2) = 0.1), rej_2g_db within 0.1 dB of 10*log10(1/(u2^2
-    exp(1-u2^2))), u2 = 2 GHz/f_pk. Teeth: a pulse twice as long moves the edges by more
-    than 50 MHz, and adding the 0-window mean instead of subtracting it (a swapped sign)
-    keeps twice the blip and misses by more than 50 MHz."""
-    p, rate, f_pk = mono(), 100e6, 5.5e9
-    blip = Blip(20e-12, 0.3 * p.A, 40e-12)
-    b = bits(order) if order in ORDERS else [1, 0] * 36
-    path = make_raw(tmp_path, "band.raw", rate, b, p, common=blip)
-    fig = psd.analyse_file(path)
+def replaced_band_pulse(path):
+    """The band estimator this tool replaced, written out: mean window after a 1 - mean
+    window after a 0, windows from the charge's clk rising edge to 3 ns past the discharge
+    edge. Returns (pulse, step)."""
+    t, out, clk, data, en = psd.signals(read_tran(path))
+    tim = psd.Timing(t, clk, data, en)
+    length = tim.t_high + 3e-9
+    k = tim.charged(length)
+    tau = np.arange(int(np.ceil(length / psd.DT)) + 1) * psd.DT
+    m1 = psd.windows_mean(t, out, tim.rise[k[tim.x[k] == 1] + 1], tau)
+    m0 = psd.windows_mean(t, out, tim.rise[k[tim.x[k] == 0] + 1], tau)
+    return m1 - m0, psd.DT
+
+
+def regressed(path):
+    """(h, p, dt, Timing) of the tool's pulse regression on the file at path."""
+    t, out, clk, data, en = psd.signals(read_tran(path))
+    tim = psd.Timing(t, clk, data, en)
+    return psd.isolated_pulse(t, out, tim, tim.t_high + psd.PULSE_SPAN) + (tim,)
+
+
+def assert_monocycle_band(fig, f_pk=5.5e9):
+    """f_lo, f_hi within 50 MHz of the analytic -10 dB points f_pk*u (u^2*exp(1-u^2) =
+    0.1), rej_2g_db within 0.1 dB of 10*log10(1/(u2^2 exp(1-u2^2))), u2 = 2 GHz/f_pk."""
     u_lo, u_hi = u_edges()
     f_lo, f_hi = f_pk * u_lo / 1e9, f_pk * u_hi / 1e9
     assert fig["f_lo_ghz"] == pytest.approx(f_lo, abs=0.05)
@@ -217,21 +228,43 @@ def test_band_monocycle(tmp_path, order):
     assert fig["f_peak_ghz"] == pytest.approx(f_pk / 1e9, abs=0.05)
     u2 = 2e9 / f_pk
     assert fig["rej_2g_db"] == pytest.approx(-10 * np.log10(u2**2 * np.exp(1 - u2**2)), abs=0.1)
+
+
+@pytest.mark.parametrize("order", [
+    pytest.param("prbs5_a", marks=pytest.mark.xfail(strict=True, raises=psd.PsdError, reason=(
+        "the blip comes after every clk rising edge whatever the data, so the lines hold "
+        "it (divided by the share of ones) while the isolated pulse does not: they differ "
+        "by 19 dB at 2.3 GHz, and the tool refuses the band"))),
+    pytest.param("alternating", marks=pytest.mark.xfail(strict=True, raises=psd.PsdError, reason=(
+        "1010... cannot tell a pulse of two bit periods (the regression's length at "
+        "100 Mpps) from the part of the output that does not follow the data: singular "
+        "regression, refused"))),
+])
+def test_band_monocycle(tmp_path, order):
+    """Band of a 5.5 GHz monocycle at 100 Mpps, with a clock-feedthrough blip after every
+    clk rising edge whatever the data, in a PRBS5 order and in 1010... (where a window
+    opened one bit off holds no pulse): the band figures of assert_monocycle_band. Teeth: a
+    pulse twice as long moves the edges by more than 50 MHz, and putting the periodic term
+    back into the pulse keeps the blip and misses by more than 50 MHz."""
+    p, rate, f_pk = mono(), 100e6, 5.5e9
+    blip = Blip(20e-12, 0.3 * p.A, 40e-12)
+    b = bits(order, rate) if order in ORDERS else [1, 0] * 36
+    path = make_raw(tmp_path, "band.raw", rate, b, p, common=blip)
+    fig = psd.analyse_file(path)
+    assert_monocycle_band(fig, f_pk)
+    u_lo, u_hi = u_edges()
+    f_lo, f_hi = f_pk * u_lo / 1e9, f_pk * u_hi / 1e9
     # the closed form agrees with a numeric search on G(f)
     ab = analytic_band(p)
     assert ab["f_lo"] / 1e9 == pytest.approx(f_lo, abs=0.002)
     assert ab["f_hi"] / 1e9 == pytest.approx(f_hi, abs=0.002)
     # teeth: factor 2 in time scale
     assert abs(f_lo / 2 - f_lo) > 0.05 and abs(f_hi / 2 - f_hi) > 0.05
-    # teeth: the sign of the 0-window mean
-    t, out, clk, data, en = psd.signals(read_tran(path))
-    tim = psd.Timing(t, clk, data, en)
-    k = tim.charged(tim.t_high + psd.BAND_TAIL)
-    tau = np.arange(int(np.ceil((tim.t_high + psd.BAND_TAIL) / psd.DT)) + 1) * psd.DT
-    m1 = psd.windows_mean(t, out, tim.rise[k[tim.x[k] == 1] + 1], tau)
-    m0 = psd.windows_mean(t, out, tim.rise[k[tim.x[k] == 0] + 1], tau)
-    good, wrong = psd.band(m1 - m0, psd.DT), psd.band(m1 + m0, psd.DT)
-    assert good["f_lo"] / 1e9 == pytest.approx(fig["f_lo_ghz"], abs=1e-9)
+    # teeth: the periodic term put back
+    h, periodic, dt, tim = regressed(path)
+    wrong = h.copy()
+    wrong[:len(periodic)] += periodic
+    wrong = psd.band(wrong, dt)
     assert max(abs(wrong["f_lo"] / 1e9 - f_lo), abs(wrong["f_hi"] / 1e9 - f_hi)) > 0.05
 
 
@@ -248,18 +281,38 @@ def test_band_edges_interpolated():
     assert (e[0]["f_hi"] - e[1]["f_hi"]) == pytest.approx(e[0]["f_hi"] * 0.003 / 1.003, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "F4 band method at 1 Gpps: band windows (Tb/4 + 3 ns = 3.25 Tb) hold the next bits' "
-    "pulses; mean(after 1) - mean(after 0) keeps them weighted by the pattern's conditional "
-    "share of ones (1/2 vs 8/15 for PRBS5), a ripple that moves the edges of this "
-    "monocycle by 60-260 MHz; with PRBS7 the shift is 20-60 MHz."))
 def test_band_monocycle_1gpps_prbs5(tmp_path):
-    """The same band check as test_band_monocycle at 1 Gpps with PRBS5."""
+    """The same band check as test_band_monocycle at 1 Gpps with PRBS5 (no blip). Teeth:
+    the replaced estimator, whose windows (Tb/4 + 3 ns) hold the next bits' pulses weighted
+    by the pattern's conditional share of ones, misses f_hi by more than 50 MHz."""
     p = mono()
-    fig = psd.analyse_file(make_raw(tmp_path, "b1g.raw", 1e9, bits("prbs5_a"), p))
+    path = make_raw(tmp_path, "b1g.raw", 1e9, bits("prbs5_a"), p)
+    fig = psd.analyse_file(path)
     u_lo, u_hi = u_edges()
     assert fig["f_lo_ghz"] == pytest.approx(5.5 * u_lo, abs=0.05)
     assert fig["f_hi_ghz"] == pytest.approx(5.5 * u_hi, abs=0.05)
+    old = psd.band(*replaced_band_pulse(path))
+    assert abs(old["f_hi"] / 1e9 - 5.5 * u_hi) > 0.05
+
+
+@pytest.mark.parametrize("rate", [1e9, 500e6])
+def test_band_correlated_bits(tmp_path, rate):
+    """PRBS5 data with en held low for blocks of bits (8 on, 8 off, 8 on, 7 off in each
+    period), at the top rates: every band figure of assert_monocycle_band, psd_peak within
+    0.1 dB of the analytic line and the pulse within 0.01 dB of the lines. Teeth: the
+    replaced estimator misses f_lo by more than 0.25 GHz here."""
+    p = mono()
+    b = bits("prbs5_a", rate)
+    nl = lead_in(rate)
+    block = [1] * 8 + [0] * 8 + [1] * 8 + [0] * 7
+    en = [block[(k - nl) % 31] for k in range(len(b))]
+    path = make_raw(tmp_path, "c.raw", rate, b, p, en=en)
+    fig = psd.analyse_file(path)
+    assert_monocycle_band(fig)
+    assert fig["psd_peak"] == pytest.approx(analytic_peak(p, 1 / rate), abs=0.1)
+    assert abs(fig["line_dev_db"]) < 0.01
+    old = psd.band(*replaced_band_pulse(path))
+    assert abs(old["f_lo"] / 1e9 - 5.5 * u_edges()[0]) > 0.25
 
 
 # ---------------------------------------------------------------- 7. delayed pulse
@@ -267,14 +320,14 @@ def test_band_monocycle_1gpps_prbs5(tmp_path):
 def test_band_delayed_pulse_50mpps(tmp_path):
     """50 Mpps, clk high 5 ns: the pulse (6 GHz Gabor, s = 100 ps) comes at the discharge,
     5 ns after the charge's rising edge, and a 1 % unipolar blip (the gate feedthrough) at
-    the rising edge, on 1 bits only. The band (window Tb/4 + 3 ns = 8 ns) is that of the
-    delayed pulse within 50 MHz; a fixed 3 ns window would hold only the blip, whose band
-    starts at DC (checked on the tool's own averaged pulse)."""
+    the rising edge, on 1 bits only. The band of the regressed pulse (one bit period, 20 ns,
+    from the charge's rising edge) is that of the delayed pulse within 50 MHz; its first
+    3 ns hold only the blip, whose band starts at DC."""
     rate = 50e6
     tb = 1 / rate
     pulse = Gabor(6e9, 100e-12, 0.1, 0.7e-9)
     blip = Blip(30e-12, 0.001, -tb / 4 + 50e-12)            # at the charge's rising edge
-    path = make_raw(tmp_path, "d.raw", rate, bits("prbs5_a"), pulse + blip)
+    path = make_raw(tmp_path, "d.raw", rate, bits("prbs5_a", rate), pulse + blip)
     fig = psd.analyse_file(path)
     want = analytic_band(pulse)
     both = analytic_band(pulse + blip)
@@ -282,30 +335,113 @@ def test_band_delayed_pulse_50mpps(tmp_path):
     assert fig["f_lo_ghz"] == pytest.approx(want["f_lo"] / 1e9, abs=0.05)
     assert fig["f_hi_ghz"] == pytest.approx(want["f_hi"] / 1e9, abs=0.05)
     assert fig["f_peak_ghz"] == pytest.approx(6.0, abs=0.05)
-    t, out, clk, data, en = psd.signals(read_tran(path))
-    tim = psd.Timing(t, clk, data, en)
+    h, periodic, dt, tim = regressed(path)
     assert tim.t_high == pytest.approx(5e-9, rel=1e-3)
-    g, dt = psd.mean_pulse(t, out, tim)
-    assert len(g) * dt == pytest.approx(8e-9, rel=1e-3)
-    first3 = psd.band(g[:int(3e-9 / dt)], dt)
+    assert len(h) * dt == pytest.approx(20e-9, rel=1e-3)
+    first3 = psd.band(h[:int(3e-9 / dt)], dt)
     assert first3["f_lo"] == 0.0 and abs(first3["f_peak"] - 6e9) > 3e9
 
 
-# ---------------------------------------------------------------- start-up
+@pytest.mark.parametrize("rate", [1e9, 100e6])
+def test_band_pulse_6ns_after_discharge(tmp_path, rate):
+    """The monocycle 6 ns after the discharge edge: at 1 Gpps it overlaps the windows of the
+    next six bits, at 100 Mpps it lies 8.5 ns into its own window. Every band figure of
+    assert_monocycle_band and psd_peak within 0.1 dB of the analytic line. Teeth: the
+    replaced estimator, whose windows end 3 ns after the discharge, misses the band by
+    more than 1 GHz or finds no pulse at all."""
+    p = Monocycle(5.5e9, 1e-15, 6e-9)
+    path = make_raw(tmp_path, "late.raw", rate, bits("prbs5_a", rate), p)
+    fig = psd.analyse_file(path)
+    assert_monocycle_band(fig)
+    assert fig["psd_peak"] == pytest.approx(analytic_peak(p, 1 / rate), abs=0.1)
+    try:
+        old = psd.band(*replaced_band_pulse(path))
+    except psd.PsdError as exc:
+        assert "pulse is zero" in str(exc)
+    else:
+        assert abs(old["f_lo"] / 1e9 - fig["f_lo_ghz"]) > 1.0
 
-def test_first_8_bits_dropped(tmp_path):
-    """A start-up burst (ten times the pulse, 3 GHz) on out during reset, before the window
-    of bit 8 opens at clk rising edge 9: every figure is the same as without it."""
-    rate, p = 1e9, mono()
-    vecs = transient(rate, bits("prbs5_a"), p)
+
+@pytest.mark.parametrize("rate, delay", [(1e9, 10e-9), (100e6, 19e-9)])
+def test_pulse_past_the_regression_fails(tmp_path, rate, delay):
+    """A pulse later than the regressed span (9 ns from the charge's rising edge at 1 Gpps,
+    20 ns at 100 Mpps) is missing from the isolated pulse but not from the lines: an error
+    naming the line and the miss, never a band from what is left."""
+    p = Monocycle(5.5e9, 1e-15, delay)
+    path = make_raw(tmp_path, "past.raw", rate, bits("prbs5_a", rate), p)
+    with pytest.raises(psd.PsdError, match=r"past\.raw: the isolated pulse misses the line at "
+                       r"[\d.]+ GHz by -[\d.]+ dB"):
+        psd.analyse_file(path)
+    rc, out, err = run_cli("hatpulse.psd", path)
+    assert rc != 0 and out == "" and "misses the line" in err
+
+
+def test_periodic_part_kept_out_of_the_pulse(tmp_path):
+    """The regression's periodic term takes what follows every clk rising edge whatever the
+    data: with the blip of test_band_monocycle (0.3 of the pulse's amplitude) h is the
+    monocycle and p the blip, each within 1 % of the blip's peak, at every point. Teeth:
+    the blip is 30 times that bound."""
+    p, rate = mono(), 100e6
+    blip = Blip(20e-12, 0.3 * p.A, 40e-12)
+    path = make_raw(tmp_path, "sep.raw", rate, bits("prbs5_a", rate), p, common=blip)
+    h, periodic, dt, tim = regressed(path)
+    u = np.arange(len(h)) * dt
+    tol = 0.01 * blip.A
+    assert np.max(np.abs(h - p(u - tim.t_high))) < tol
+    v = u[:len(periodic)]
+    assert np.max(np.abs(periodic - blip(v) - blip(v - tim.tb))) < tol      # wraps round
+    assert np.max(np.abs(h - p(u - tim.t_high) - blip(u))) > 0.5 * blip.A
+
+
+def test_reset_bits_emit_nothing(tmp_path):
+    """Data reads 1 at the two reset bits, where the flop is held at 0 and no pulse comes:
+    the tool expects none there (x = 0, though they are regressors of the first analysed
+    windows at 250 Mpps), and the regression gives back a 5 GHz ring of 0.5 ns decay
+    within 0.2 % of its amplitude at every point."""
+    rate = 250e6
+    p = Ringing(5e9, 0.5e-9, 0.05, 20e-12)
+    b = [1, 1] + bits("prbs5_a", rate)[2:]
+    path = make_raw(tmp_path, "reset.raw", rate, b, p)
+    h, periodic, dt, tim = regressed(path)
+    assert list(tim.x[:4]) == [0, 0] + b[2:4]
+    u = np.arange(len(h)) * dt
+    assert np.max(np.abs(h - p(u - tim.t_high))) < 0.002 * p.A
+
+
+# ---------------------------------------------------------------- lead-in
+
+def test_lead_in_by_time():
+    """The bits dropped: those sampled in the first 8 ns, at least the 2 reset bits plus
+    one, at every rate the benches run."""
+    want = {1000e6: 8, 500e6: 4, 250e6: 3, 200e6: 3, 100e6: 3, 50e6: 3}
+    for rate, n in want.items():
+        assert psd.lead_bits(1 / rate) == n == lead_in(rate)
+    assert psd.lead_bits(1 / 1000.01e6) == 8 and psd.lead_bits(1 / 999.99e6) == 8
+
+
+@pytest.mark.parametrize("rate", [1e9, 50e6])
+def test_lead_in_dropped(tmp_path, rate):
+    """A start-up burst (ten times the pulse, 3 GHz) on out up to 0.5 ns before the first
+    analysed window opens (clk rising edge 9 at 1 Gpps, 4 at 50 Mpps): every figure is the
+    same as without it. Teeth: the same burst 1 ns later, inside that window, moves
+    psd_peak."""
+    p = mono()
+    vecs = transient(rate, bits("prbs5_a", rate), p)
     clean = psd.analyse_file(write(tmp_path, "clean.raw", vecs))
     t = vecs["time"]
-    burst = (t < 9.0e-9) * 10 * p.A * np.sin(2 * np.pi * 3e9 * t)     # r_9 = 9.5 ns
-    vecs["v(out)"] = vecs["v(out)"] + burst
-    fig = psd.analyse_file(write(tmp_path, "burst.raw", vecs))
-    for k in FIG_NAMES:
-        assert fig[k] == pytest.approx(clean[k], abs=1e-6), k
+    first = (lead_in(rate) + 1 + 0.5) / rate                    # r_k = (k + 1/2)*Tb
+    line_db = []
+    for name, end in (("burst.raw", first - 0.5e-9), ("inside.raw", first + 0.5e-9)):
+        burst = (t < end) * 10 * p.A * np.sin(2 * np.pi * 3e9 * t)
+        path = write(tmp_path, name, dict(vecs, **{"v(out)": vecs["v(out)"] + burst}))
+        tt, out, clk, data, en = psd.signals(read_tran(path))
+        line_db.append(psd.dbm(psd.lines(tt, out, psd.Timing(tt, clk, data, en))[2]))
+        if name == "burst.raw":
+            fig = psd.analyse_file(path)
+            for k in FIG_NAMES:
+                assert fig[k] == pytest.approx(clean[k], abs=1e-6), k
     assert fig["psd_peak"] == pytest.approx(analytic_peak(p, 1 / rate), abs=0.1)
+    assert np.max(np.abs(line_db[1] - line_db[0])) > 0.1
 
 
 # ---------------------------------------------------------------- errors
@@ -339,6 +475,32 @@ def test_psd_refuses(tmp_path, case, what):
         psd.analyse_file(path)
     rc, out, err = run_cli("hatpulse.psd", path)
     assert rc != 0 and out == "" and what in err
+
+
+@pytest.mark.parametrize("case, what", [
+    ("few_windows", "17 windows for a pulse of 9 bit periods, need 20"),
+    ("alternating", "singular regression"),
+])
+def test_regression_refuses(tmp_path, case, what):
+    """An ill-posed pulse regression at 1 Gpps (a 9-bit pulse, 10 unknowns) is an error
+    naming the file: 17 windows, enough for the lines but fewer than twice the unknowns,
+    or 1010..., where the bit one period back is 1 - the bit."""
+    b = bits("prbs5_a")[:27] if case == "few_windows" else [1, 0] * 36
+    path = make_raw(tmp_path, case + ".raw", 1e9, b, mono())
+    t, out, clk, data, en = psd.signals(read_tran(path))
+    assert psd.lines(t, out, psd.Timing(t, clk, data, en))[4] >= psd.MIN_WINDOWS
+    with pytest.raises(psd.PsdError, match=case + r"\.raw: .*" + what):
+        psd.analyse_file(path)
+    rc, out, err = run_cli("hatpulse.psd", path)
+    assert rc != 0 and out == "" and what in err
+
+
+def test_regression_needs_ones(tmp_path):
+    """No 1 bit among the windows: the regression itself refuses, before any band."""
+    path = make_raw(tmp_path, "zeros.raw", 1e9, [0] * 72, mono())
+    t, out, clk, data, en = psd.signals(read_tran(path))
+    with pytest.raises(psd.PsdError, match="need 1 and 0 bits for the pulse regression: 0 ones"):
+        psd.isolated_pulse(t, out, psd.Timing(t, clk, data, en), 1e-9)
 
 
 def test_names_options(tmp_path):

@@ -1,50 +1,53 @@
 #!/usr/bin/env python3
-"""Generate the benches' stimulus: rate-independent PWL/PULSE sources.
-
-Writes prbs5.inc, prbs7.inc and func_prbs5.inc beside this script. Each file drives
-the ideal nodes clk_i, data_i, en_i and rst_i (levels 0 / {vdd}); a deck buffers them
-into the macro pins with hp_srcbuf (sources.spice). Every time is an expression of the
-deck's parameters, so one file serves every rate and `alterparam tb=...` + `reset`
-re-times it:
-  tb  bit period; tr  edge time of the ideal sources (0-100 %); t0  first clk rising
-  edge (50 % point, t0 >= tr/2).
-Timing, bit k = 0 .. nbits-1:
-  clk   rises (50 %) at t0 + k*tb, falls (50 %) at t0 + (k + 1/4)*tb: high for exactly
-        tb/4 between 50 % points (PULSE, pw = tb/4 - tr).
-  data  bit k is stable from t0 + (k - 3/4)*tb to t0 + (k + 1/4)*tb: it changes only at
-        clk falling edges, so it has 3/4 tb of setup and 1/4 tb of hold at clk rising.
-  en    changes at clk falling edges, like data.
-  rst_i low for cycles 0 and 1 (the flop is held at 0 there), released at the falling edge
-        of cycle 1, t0 + 1.25*tb. Bits 0 and 1 are lead-in bits, dropped by the analysis.
-A deck sets tstop = t0 + nbits_<name>*tb; the window of the last pattern bit (opened at
-the clk rising edge after it is sampled) ends one flush bit before tstop.
-Decks loop over rates with `alterparam tb=...`, `reset`, `tran`: ngspice-45 re-evaluates
-every brace expression here, and a `.csparam tstop=...` defined from tb, at each reset.
-
-Sequences (fixed; LFSR in Fibonacci form, seed all ones, output = the bit shifted out):
-  PRBS7: x^7 + x^6 + 1, period 127.  PRBS5: x^5 + x^3 + 1, period 31.
-Patterns (and prbs5_data.inc, the data of prbs5 alone on node data5_i):
-  prbs7       8 lead-in bits (the last 8 of the period) + one period (127) + 2 zeros; en = 1.
-  prbs5       8 lead-in + one period (31) + 2 zeros; en = 1.
-  func_prbs5  8 lead-in + one PRBS5 period with en = 1, then the next 16 PRBS5 bits with
-              en = 0 (data still moving), then 2 zeros with en = 0.
-  single      4 zeros, one 1, 3 zeros; en = 1 (one charge of an empty bank).
-Each file carries its bits and enables as comment lines '*@ bits ...' and '*@ en ...'
-(one character a bit, bit 0 first), '*@ nlead 8' and '*@ nreset 2' for the analysis,
-and '.param nbits_<name>=N'.
-
-Run: python3 bench/stim/gen_patterns.py   (or --check to compare the files on disk)
-"""
+"""Stimulus generator of the Hatpulse benches: rate-independent PWL/PULSE pattern files."""
 
 import argparse
+import math
 import pathlib
 import sys
 
-NLEAD = 8   # lead-in bits: the periodic tails before the analysed period; dropped by psd
-NFLUSH = 2  # zero bits after the pattern: the last 1 bit is emitted one cycle after it
-NRESET = 2  # rst_i low for the first cycles (inside the lead-in)
+NRESET = 2         # rst_i low for the first cycles: these bits emit nothing
+LEAD_TIME = 8e-9   # s, the analysis drops the bits sampled this early (hatpulse.psd)
+NFLUSH = 2         # zero bits after the pattern: the last 1 bit is emitted one cycle after it
+NFUNC_OFF = 16     # func_prbs5: PRBS bits that follow the period with en = 0
 
 HERE = pathlib.Path(__file__).resolve().parent
+
+# Pattern files: name -> (pattern, rates in Mpps, nodes). A full file (nodes None) drives
+# clk_i, rst_i, data_i and en_i. A companion drives only its own data node, and its own en
+# node where en moves, so that a deck can switch data between patterns sharing one clk and
+# rst. The lead-in of a file is that of its rates, which must agree.
+FILES = {
+    # psd (range 0 at 1 G) and energy
+    "prbs7": ("prbs7", (1000,), None),
+    # psd at 500 M and 250 M
+    "prbs7_lead4_data": ("prbs7", (500,), ("data7_lead4_i", None)),
+    "prbs7_lead3_data": ("prbs7", (250,), ("data7_lead3_i", None)),
+    # mc
+    "prbs5": ("prbs5", (100,), None),
+    # psd at 200, 100 and 50 M
+    "prbs5_data": ("prbs5", (200, 100, 50), ("data5_i", None)),
+    # func
+    "func_prbs5": ("func_prbs5", (1000,), None),
+    "func_prbs5_lead4_data": ("func_prbs5", (500,), ("data_func_lead4_i", "en_func_lead4_i")),
+    "func_prbs5_lead3_data": ("func_prbs5", (100, 50), ("data_func_lead3_i", "en_func_lead3_i")),
+    # tau: one charge of an empty bank at every rate, read by the deck itself
+    "single": ("single", (500,), None),
+}
+
+
+def lead_bits(tb):
+    """Lead-in bits at bit period tb: those sampled in the first LEAD_TIME, at least
+    NRESET + 1. The same rule as hatpulse.psd.lead_bits."""
+    return max(NRESET + 1, math.ceil(LEAD_TIME / tb - 1e-3))
+
+
+def lead_of(name):
+    """The lead-in of file `name`, from the rates it runs at."""
+    leads = {lead_bits(1e-6 / rate) for rate in FILES[name][1]}
+    if len(leads) != 1:
+        raise ValueError("%s: its rates need lead-ins of %s bits" % (name, sorted(leads)))
+    return leads.pop()
 
 
 def lfsr(order, taps, seed=None):
@@ -77,35 +80,38 @@ def prbs5():
     return lfsr(5, (5, 3))
 
 
+def pattern(kind, lead):
+    """(bits, en) of pattern `kind` with `lead` lead-in bits, one entry a bit period.
+
+    The lead-in of a PRBS pattern is the last bits of its period, so the windows left
+    after it are one whole period.
+    """
+    if kind in ("prbs7", "prbs5"):
+        period = prbs7() if kind == "prbs7" else prbs5()
+        bits = period[-lead:] + period + [0] * NFLUSH
+        return bits, [1] * len(bits)
+    if kind == "func_prbs5":
+        period = prbs5()
+        more = (period + period)[:NFUNC_OFF]               # the PRBS goes on past its period
+        bits = period[-lead:] + period + more + [0] * NFLUSH
+        return bits, [1] * (lead + len(period)) + [0] * (NFUNC_OFF + NFLUSH)
+    if kind == "single":
+        # one 1 bit after reset and idle bits: the tau bench charges an empty bank once
+        bits = [0] * lead + [1] + [0] * 3
+        return bits, [1] * len(bits)
+    raise ValueError("unknown pattern %r" % kind)
+
+
 def patterns():
-    """name -> (bits, en), one entry a bit period."""
-    p7, p5 = prbs7(), prbs5()
-    pats = {}
-    bits = p7[-NLEAD:] + p7 + [0] * NFLUSH
-    pats["prbs7"] = (bits, [1] * len(bits))
-    bits = p5[-NLEAD:] + p5 + [0] * NFLUSH
-    pats["prbs5"] = (bits, [1] * len(bits))
-    more = (p5 + p5)[:16]  # the PRBS continues past its period
-    bits = p5[-NLEAD:] + p5 + more + [0] * NFLUSH
-    en = [1] * (NLEAD + len(p5)) + [0] * (len(more) + NFLUSH)
-    pats["func_prbs5"] = (bits, en)
-    # one isolated 1 bit after reset and idle bits: the tau bench charges an empty bank once
-    bits = [0] * 4 + [1] + [0] * 3
-    pats["single"] = (bits, [1] * len(bits))
-    return pats
-
-
-# Data-only companions: the data source of a pattern on its own node, so that a deck that
-# includes a full pattern file can switch its data between two patterns that share clk, en
-# and rst (the psd bench: PRBS7 at the top two rates, PRBS5 below).
-DATA_ONLY = {"prbs5_data": ("prbs5", "data5_i")}
+    """name -> (bits, en) of every file the generator writes."""
+    return {name: pattern(FILES[name][0], lead_of(name)) for name in FILES}
 
 
 def lvl(b):
     return "{vdd}" if b else "0"
 
 
-def pwl_at_falling_edges(node, seq):
+def pwl_at_falling_edges(name, node, seq):
     """PWL for a signal whose value for bit k holds around clk rising edge k and that
     changes at the clk falling edge of cycle k-1, t0 + (k - 3/4)*tb (50 % point)."""
     pts = ["0 %s" % lvl(seq[0])]
@@ -114,7 +120,7 @@ def pwl_at_falling_edges(node, seq):
             tc = "t0+%.2f*tb" % (k + 0.25)
             pts.append("{%s-0.5*tr} %s" % (tc, lvl(seq[k])))
             pts.append("{%s+0.5*tr} %s" % (tc, lvl(seq[k + 1])))
-    return pwl_lines("V" + node, node, pts)
+    return pwl_lines(name, node, pts)
 
 
 def pwl_lines(name, node, pts, per_line=4):
@@ -125,55 +131,70 @@ def pwl_lines(name, node, pts, per_line=4):
     return lines
 
 
-def render(name, bits, en):
-    n = len(bits)
-    if len(en) != n:
-        raise ValueError("bits and en differ in length")
+def header(name, bits, en, lead):
+    rates = ", ".join("%d" % r for r in FILES[name][1])
     ones = sum(b & e for b, e in zip(bits[NRESET:], en[NRESET:]))
-    out = [
-        "* %s.inc: stimulus pattern '%s', %d bit periods." % (name, name, n),
+    return [
         "* Generated by bench/stim/gen_patterns.py; do not edit by hand: edit the generator",
         "* and run it again. Needs .param tb, tr, t0 and vdd in the deck; tstop = t0 + nbits*tb.",
-        "* Drives the ideal nodes clk_i, data_i, en_i, rst_i (buffer them with hp_srcbuf).",
-        "* Pulses expected (data*en = 1 after reset): %d." % ones,
+        "* Lead-in of %d bits, for %s Mpps; pulses expected (data*en = 1 after reset): %d."
+        % (lead, rates, ones),
         "*@ nreset %d" % NRESET,
-        "*@ nlead %d" % NLEAD,
+        "*@ nlead %d" % lead,
         "*@ bits " + "".join(str(b) for b in bits),
         "*@ en " + "".join(str(e) for e in en),
-        ".param nbits_%s=%d" % (name, n),
+        ".param nbits_%s=%d" % (name, len(bits)),
         "",
+    ]
+
+
+def render(name, bits, en, lead):
+    if len(en) != len(bits):
+        raise ValueError("bits and en differ in length")
+    out = ["* %s.inc: stimulus pattern '%s', %d bit periods." % (name, name, len(bits))]
+    out += header(name, bits, en, lead)
+    out += [
+        "* Drives the ideal nodes clk_i, data_i, en_i, rst_i (buffer them with hp_srcbuf).",
         "* clk: rises at t0 + k*tb and falls at t0 + (k + 1/4)*tb (50 % points)",
         "Vclk_i clk_i 0 PULSE(0 {vdd} {t0-0.5*tr} {tr} {tr} {0.25*tb-tr} {tb})",
         "* rst_i: low for cycles 0 and 1, released at the clk falling edge of cycle 1",
         "Vrst_i rst_i 0 PWL(0 0 {t0+1.25*tb-0.5*tr} 0 {t0+1.25*tb+0.5*tr} {vdd})",
         "* data: bit k held from the falling edge of cycle k-1 to that of cycle k",
     ]
-    out += pwl_at_falling_edges("data_i", bits)
+    out += pwl_at_falling_edges("Vdata_i", "data_i", bits)
     out.append("* en: changes at clk falling edges, like data")
-    out += pwl_at_falling_edges("en_i", en)
+    out += pwl_at_falling_edges("Ven_i", "en_i", en)
     return "\n".join(out) + "\n"
 
 
-def render_data_only(name, base, node, bits):
-    out = [
-        "* %s.inc: the data source of pattern '%s' alone, on node %s." % (name, base, node),
-        "* Generated by bench/stim/gen_patterns.py; do not edit by hand: edit the generator",
-        "* and run it again. Shares clk_i, en_i and rst_i with a full pattern file (en = 1",
-        "* throughout, same reset); needs .param tb, tr, t0 and vdd in the deck.",
-        "*@ bits " + "".join(str(b) for b in bits),
-        ".param nbits_%s=%d" % (name, len(bits)),
-        "",
-    ]
-    out += pwl_at_falling_edges(node, bits)
+def render_companion(name, bits, en, lead, data_node, en_node):
+    out = ["* %s.inc: the data side of pattern '%s', %d bit periods."
+           % (name, FILES[name][0], len(bits))]
+    out += header(name, bits, en, lead)
+    if en_node:
+        out.append("* Drives %s and %s; shares clk_i and rst_i with a full pattern file."
+                   % (data_node, en_node))
+    else:
+        out.append("* Drives %s; shares clk_i, en_i and rst_i with a full pattern file (en = 1)."
+                   % data_node)
+    out += pwl_at_falling_edges("V" + data_node, data_node, bits)
+    if en_node:
+        out += pwl_at_falling_edges("V" + en_node, en_node, en)
     return "\n".join(out) + "\n"
 
 
 def texts():
     """file name -> text, every file the generator writes."""
-    pats = patterns()
-    found = {name + ".inc": render(name, bits, en) for name, (bits, en) in pats.items()}
-    for name, (base, node) in DATA_ONLY.items():
-        found[name + ".inc"] = render_data_only(name, base, node, pats[base][0])
+    found = {}
+    for name, (bits, en) in patterns().items():
+        lead = lead_of(name)
+        nodes = FILES[name][2]
+        if nodes is None:
+            found[name + ".inc"] = render(name, bits, en, lead)
+        else:
+            if nodes[1] is None and not all(en):
+                raise ValueError("%s: en moves but has no node of its own" % name)
+            found[name + ".inc"] = render_companion(name, bits, en, lead, *nodes)
     return found
 
 

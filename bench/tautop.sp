@@ -1,0 +1,24 @@
+* tautop: top-rate charge Vc and feedthrough kick of range 0, one mismatch sample a run
+.include common.inc
+.include stim/single.inc
+.param tb=1n tr=20p t0=100p rng=0
+vdsel data_s data_i 0
+vesel en_s en_i 0
+.csparam tstop={t0+nbits_single*tb}
+.csparam vnom={vdd}
+.save v(xdut.xcore.vs) v(xdut.xcore.g) v(clk)
+.control
+let v10 = 0.1 * vnom
+let v50 = 0.5 * vnom
+tran 2p $&tstop 0 2p
+meas tran tgr when v(xdut.xcore.g)=$&v10 rise=1
+meas tran tgf when v(xdut.xcore.g)=$&v50 fall=1
+meas tran vc find v(xdut.xcore.vs) at=$&tgr
+* kick: how far vs dips below 0 just after g falls
+let tk0 = tgf - 20e-12
+let tk1 = tgf + 200e-12
+meas tran vkick min v(xdut.xcore.vs) from=$&tk0 to=$&tk1
+let vc_hi_mv = vc * 1e3
+let kick_mv = -vkick * 1e3
+print vc_hi_mv kick_mv
+.endc

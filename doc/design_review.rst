@@ -1,0 +1,318 @@
+Hatpulse design review
+======================
+
+This table is the project's record of the findings against the Hatpulse plan: the review before
+design (F1 to F10), the three cases of the second review (C1 to C3), the plan's revisions after the
+first sign-off of the whole circuit at all five corners (R1 to R8) and the review of those revisions
+(V1 to V5). Each row gives the case that fails, the fix, the test or run that settles it and where
+it stands. Severity is high when a binding row of the specification fails, medium when one of the
+plan's budgets or margins fails, and low for a measurement or cost issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - F1
+     - At ss, range 1, 50 Mpps, the line level comes out near -60 dBm/MHz against the
+       -56 dBm/MHz floor of psd_peak_min, because the level was planned with a shaper step gain of
+       1.5 that a step delivered behind R_on cannot reach.
+     - high
+     - The level is worked out from the step as a Thevenin source behind R_on (about 9 ohm in
+       range 0, and 2.2 ohm in range 1, where a second discharge segment on gx is added), and the
+       shaper matches R_on to 50 ohm as a band-pass.
+     - Shaper block bench at tt and ss_cold (k, band and 2 GHz rejection for each range),
+       psd_peak_min at all corners.
+     - Bench built. k is 0.39 in range 0 and 0.22 in range 1 at tt (earlier sizing), so range 1 is
+       below the 0.3 budget (doc/design-notes.md). psd_peak_min is met at every corner on the
+       schematic, lowest -55.08 dBm/MHz (ss_hot, range 1, 500 Mpps).
+   * - F2
+     - At 1 Gpps in range 0 the edge of g couples a fixed step into vs one Tpc ahead of the main
+       step, against a Vc of only 35 to 50 mV, which moves the 1 Gpps line 4 to 5 dB away from the
+       200 Mpps line and breaks psd_spread.
+     - high
+     - The kick may be at most 8 % of Vc at the highest rate of either range. gb and gxb,
+       complements of g and gx with 5 ps of skew allowed, drive dummy NMOS of half size on vs, and
+       g falls slowly (about 108 ps at tt).
+     - Tau bench kick_mv and kick_pct at the highest rate of each range, psd_spread at all corners.
+     - Built. The kick is 6.0 % of Vc in range 0 and 1.6 % in range 1 at tt, and 11.6 % at
+       ss_cold in range 0, over the budget (pending ``budget_kick``). psd_spread is met at every
+       corner on the schematic, at most 2.56 dB (ss_hot, range 0).
+   * - F3
+     - At 500 Mpps and 1 Gpps the model reads 1.0 to 1.7 dB above the circuit and fails
+       model_agreement, because the charge window the circuit actually gets is 30 to 45 ps short
+       of Tb/4.
+     - high
+     - The tau bench charges the bank at the lowest and the highest rate of each range and fits
+       both tau_p and dt, and the model takes Tpc = Tb/4 - dt.
+     - Tau bench dt_ps at every corner, model_agreement.
+     - Bench built. dt_ps is 59 / 45 at tt (range 0 / 1) and 44 to 123 over the corners (worst
+       ss_hot, range 0). The model is not built yet (pending).
+   * - F4
+     - At 1 Gpps the discharge falls about 0.6 ns after the 1 ns window opens at clk rising, so
+       the window cuts off the ring, and an average over the windows of 1 bits puts the lines up to
+       1.1 dB off depending on the bit order.
+     - low
+     - The lines come from the mean over every window, taken period by period and scaled by the
+       fraction of 1 bits, which recovers the tail that spills into the next window.
+     - PSD tool test ``test_tail_longer_than_tb`` (a ring longer than Tb, three bit orders, lines
+       within 0.1 dB of the analytic value).
+     - Passes. The same test shows that an average of the 1-bit windows alone misses.
+   * - F5
+     - Halving the range-0 segment resistor, the fault first planned for tau_ratio, gives a ratio
+       of 1.31 to 1.36 against the 1.35 limit and can pass.
+     - low
+     - The fault halves the range-1 segment resistor instead, whose tau_p sits closer to Tpc, and
+       the ratio then falls below 1.35 at all corners.
+     - Planted fault that halves the range-1 segment resistor, which must fail tau_ratio.
+     - Not built yet (pending ``fault_tau_ratio``): it comes with hp_core as the extracted leaf.
+       tau_ratio holds at all corners (lowest 1.55, ff_cold, range 1).
+   * - F6
+     - At 500 Mpps and 1 Gpps the true step is only 40 to 80 mV, so a pulse made of the kick alone
+       passes a half-mean energy test, and the function fault is caught only by the -56 dBm/MHz
+       floor.
+     - low
+     - The func bench covers the lowest and the highest rate of each range, counts a 1 only from
+       energy after clk falls, and fails every 1 when the mean pulse is under the -56 dBm/MHz
+       floor.
+     - Measure tests in ``tests/test_func.py`` (energy only before the discharge gives errors, a
+       -60 dBm/MHz train makes every 1 an error). Planted fault with hp_dis's base gate fed from
+       the third driver stage, which must fail function.
+     - Measure and tests built and passing. function_tt and function are met at every corner on
+       the schematic. The planted fault is not built yet (pending ``fault_function``): it comes
+       with hp_core as the extracted leaf.
+   * - F7
+     - Running PRBS7 for all rates at all corners puts CI well over its 30 minute aim, and the
+       range-1 psd run is the longest job.
+     - low
+     - PRBS7 is kept for the two highest rates of each range and PRBS5 serves the rest, and a
+       single psd run of range 1 at tt is timed.
+     - ``make psd-r1-timed``, CI wall time recorded.
+     - PRBS5 and PRBS7 split built. The range-1 psd run at tt took 1483 s wall at the 5 ps bound
+       and 758 s on the error control below 500 Mpps. The whole sign-off summed 17081 s of run
+       time (pending ``ci_cpu_time`` and ``ci_wall_time``). Records are in doc/design-notes.md.
+   * - F8
+     - At 1 Gpps the driver's edge charge, drawn over the 1 nH bond wire as charging starts, sags
+       VDD and rings, and costs 0.3 to 0.6 dB of line level.
+     - medium
+     - The supply may droop at most 1 % while the bank charges at the highest rate, with a damped
+       decap in hp_drv sized for the charge of one edge.
+     - Psd bench droop_pct at the highest rate of each range, all corners.
+     - Printed per corner. Range 0 reads 0.66 to 0.93 % and holds. Range 1 reads 1.51 to 2.10 %,
+       over the 1 % budget (pending ``budget_droop_range1``).
+   * - F9
+     - The driver's energy was estimated without the load of its own chain, and with it
+       energy_per_pulse at 1 Gpps, range 0, tt, comes to about 1.1 pJ against the 1.2 pJ row,
+       which leaves little for extraction.
+     - medium
+     - Range 0 drives only the base discharge segment and holds the range-1 stage still, and the
+       driver gets its own budget of 0.4 pJ.
+     - Energy bench pj_per_pulse with logic_pj, drv_pj and charge_pj.
+     - The row is met at 1.157 pJ, tt, schematic (driver 0.809, logic 0.155, charge 0.193). The
+       driver's and the logic's budgets are not met (pending ``budget_*``).
+   * - F10
+     - At ff the upper -10 dB edge follows the fall time of vs and lands at 10.3 to 11.2 GHz, past
+       the 10.6 GHz limit of band_high_edge.
+     - high
+     - The shaper is a band-pass whose own roll-off starts near 9 GHz, with a band of 2.5 GHz or
+       more and each edge at least 0.5 GHz within the 3.1 to 10.6 GHz mask at all corners.
+     - Shaper block bench at tt, ss_cold and ff_hot (band edges for each range), band rows at
+       ff_cold and ff_hot.
+     - The block bench gives 3.6 to 10.1 GHz in range 0 at ss_cold and ff_hot (the upper edge set
+       by R_on C_vs) and 3.8 to 8.9 GHz in range 1 (earlier sizing). In the whole circuit the band
+       lies within 3.14 GHz (ss_cold, range 0, 1 Gpps) and 9.77 GHz (ff_cold, range 0), met at
+       every corner on the schematic.
+   * - C1
+     - The psd, band, spread and energy rows bind on extracted transistors, yet a configuration
+       that runs only the schematic passes them, and in range 1 the drawn straps (about 2 ohm on a
+       3 ohm R_on) cost about 2.2 dB that is counted nowhere.
+     - high
+     - From step 2 the psd and energy benches run the whole circuit with the extracted core,
+       inter-block wiring included, and feed the locked rows. A wire load is dropped only where
+       extraction replaces it.
+     - Psd and energy benches on the extracted core.
+     - The core is drawn and passes its own sign-off on its extraction. The locked rows still run
+       the schematic (pending ``extracted_core``), and every figure is marked schematic.
+   * - C2
+     - One figure psd_peak serves a max and a min row over four rates, so a summary value could
+       hide a breach of either.
+     - low
+     - The PSD tool prints psd_peak and the band figures once per rate, and the sign-off judges
+       every printed value against both rows.
+     - ``test_cli_form_and_spread_two_rates`` (one set of figures per file).
+     - Fixed. The sign-off reports the 8 values of each row with their range.
+   * - C3
+     - At 50 and 100 Mpps the discharge comes Tb/4 after the window opens, so a fixed 3 ns band
+       window closes before the pulse arrives.
+     - low
+     - The band window is the clk high time plus 3 ns at every rate.
+     - ``test_band_delayed_pulse_50mpps`` (pulse 5 ns after the window opens, with a feedthrough
+       blip).
+     - Fixed.
+   * - R1
+     - The level window sits 2.4 dB low, from -56.6 dBm/MHz (ss_hot, range 0, 100 Mpps) to
+       -45.5 dBm/MHz (ff_cold, range 0, 500 Mpps), while the energy is 1.18 pJ of the 1.2 pJ row.
+     - high
+     - R_on about 15 % lower and tau_p closer to 1.4 Tpc at ff, set together with dt (R2, R3) and
+       paid for by removing waste in hp_drv (crowbar current in its output stages, and the range-1
+       switch gate that loads g while range 0 is selected). Separate VDDD and VDDA pins on hp_core
+       let the energy bench still split the energy after extraction.
+     - Psd bench psd_peak for all corners, ranges and rates, with 1.5 dB to spare against each
+       limit at schematic. Energy bench at tt, 1.05 pJ at schematic. Tau bench tau_ratio at
+       ff_cold.
+     - Partly met on the schematic. psd_peak lies within the window at every corner, but only 0.92 dB
+       above the floor (-55.08, ss_hot, range 1) against the 1.5 dB margin, and the energy is
+       1.157 pJ against 1.05 (pending ``margin_psd_peak``, ``margin_energy``). tau_ratio at the
+       fast corners is at least 1.55 and holds its margin. The charge path was made leaner and the
+       range-1 switch moved to gx; the driver is unchanged (doc/design-notes.md).
+   * - R2
+     - At 1 Gpps the charge window loses 57 ps at tt and 123 ps at ss_hot of its 250 ps, and the
+       kick doubles from 6 % of Vc at tt to 12 % at ss, with 18 ps of skew from g to gb.
+     - medium
+     - dt is held near (1 - r (1 - exp(-1/r))) Tpc,top, close to 50 ps when r = 2, and tracks it
+       within 15 ps at all corners rather than being driven to zero. A single phase splitter
+       matched in delay generates gb and gxb, each followed by a taper identical to that of g or
+       gx.
+     - Tau bench dt_ps and kick_pct at every corner, g to gb skew printed at ss_hot and ff_cold.
+     - Open. dt_ps reads 59 ps at tt and 44 to 123 ps over the corners in range 0 (tau bench,
+       schematic), and the phase splitter is not built (pending ``dt_tracking``,
+       ``gate_skew_print``).
+   * - R3
+     - At ss_hot in range 0, Vc/Tb predicts the 1 Gpps line 4.0 dB under the 100 Mpps line, but
+       the psd bench finds it 1.8 dB over, and the range-0 spread is 3.40 dB against the 3 dB row.
+     - high
+     - The constant output that the gate edge itself makes at discharge, left over after the
+       dummies, is measured at each corner and must stay under a tenth of the amplitude of the
+       highest-rate pulse. It is included in the 2.5 dB spread budget and in the model.
+     - Block run at each corner that starts from vs at 0 V and uses the driver's own edges,
+       psd_spread at all corners.
+     - Open. The block run is not built (pending ``discharge_edge_term``). psd_spread is met at
+       every corner on the schematic, at most 2.56 dB (ss_hot, range 0), 0.06 dB over the 2.5 dB
+       margin (pending ``margin_spread``).
+   * - R4
+     - At ss_cold and ss_hot in range 0 the func bench counts 16 and 32 bit errors, because the
+       driver's a to g delay of about 470 ps at ss_hot pushes the pulse past the energy window
+       that ends at the next clk rise.
+     - high
+     - The a to g delay must fall to 300 ps or less at ss, and each bit's energy window starts from
+       the latency measured on the mean pulse, so that a pulse that arrives late but complete
+       counts while a pulse made only of the kick, or one that lands in another bit, is still an
+       error.
+     - Func bench at every corner with its measure tests (late but complete pulse, pulse in
+       another bit), driver a to g delay at ss_hot.
+     - Partly met. The windows follow the measured latency (func prints latency_ps, 217 ps at tt
+       and up to 357 ps at ss_cold), with the tests ``test_late_but_whole``,
+       ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``, and function is met at
+       every corner on the schematic. The a to g delay is not yet measured on this driver
+       (pending ``driver_delay``).
+   * - R5
+     - Above about 300 Mpps the band windows hold the neighbouring pulses, so a known monocycle's
+       edges move 60 to 260 MHz at 1 Gpps with PRBS5, and a pulse arriving over 3 ns after the
+       discharge edge leaves the band to be read from numerical noise without any error raised.
+     - low
+     - The tool solves for the single pulse by a least-squares fit to the known bits (pulses may
+       outlast Tb) and raises an error when that pulse's spectrum at n/Tb differs from the line
+       levels by over 0.5 dB.
+     - ``test_band_monocycle_1gpps_prbs5`` passing as an ordinary test, band rows at 1 Gpps at ss.
+     - Fixed. ``test_band_monocycle_1gpps_prbs5`` passes as an ordinary test, with
+       ``test_band_correlated_bits`` and ``test_band_pulse_6ns_after_discharge``. band_low_edge is
+       met at 1 Gpps at ss (3.14 GHz, ss_cold, range 0). Two band cases stay listed misses.
+   * - R6
+     - With the blocks extracted one by one, the wiring between them (the discharge loop from vs
+       to VSS, the g line) is in no netlist, and the range-1 straps alone would take about 2.2 dB
+       off the level.
+     - high
+     - hp_core (``ip/hp_core.spice``) is the single drawn cell, extracted whole and listed as the
+       leaf, with its layout, in the sign-off configuration. Estimated wire loads within the core
+       are removed from ``ip/hatpulse.spice``, and every circuit fault patches both the netlist and
+       the layout script, then redraws and extracts again.
+     - Core bench (``signoff/hp_core.toml``), the whole sign-off on the extracted core, the two
+       circuit faults failing their rows on the extracted run.
+     - Partly met. hp_core is drawn (layout/hp_core.py) and ``signoff run signoff/hp_core.toml``
+       passes on its extraction, but it is not yet the leaf of the macro's sign-off (pending
+       ``extracted_core``).
+   * - R7
+     - The whole sign-off takes 3339 s on the 8-core machine, mostly in the psd bench at a 5 ps
+       step bound, and an extracted core of 1,266 devices (781 of them decap fingers) would make
+       each run roughly eight times slower.
+     - low
+     - Decap and large devices use a few wide fingers, so that the extraction holds 400 devices or
+       fewer. ngspice's own error control, or a step bound applied only near each pulse, replaces
+       the global 5 ps bound, and the lead-in at low rates is a fixed time. The whole sign-off must
+       stay within 120 CPU-minutes.
+     - A timed psd run of range 1 on the extracted core, psd_peak compared with the 5 ps
+       bound (within 0.1 dB), CPU-minutes of the sign-off run recorded.
+     - Partly met. The core extracts to 382 devices. Range 1 runs on the error control below
+       500 Mpps (within 0.1 dB of the 5 ps bound at tt), and the lead-in lasts at least 8 ns at
+       every rate. The whole sign-off summed 17081 s of run time on the schematic, over 120
+       CPU-minutes (pending ``ci_cpu_time``).
+   * - R8
+     - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
+       mismatch row is run at 100 Mpps, where the kick hardly matters, and cannot see a mismatch at
+       1 Gpps (Vc 43 mV at tt).
+     - medium
+     - A 30-sample mismatch run with a fixed seed on the tau bench, reading Vc and the kick at the
+       highest rate, is added as a project row.
+     - Tau bench mismatch run, 30 samples, at the highest rate of each range.
+     - Built as the rows top_rate_vc_mismatch and top_rate_kick_mismatch (tautop bench, range 0).
+       The kick row is met (0.275 mV), the Vc row is missed at 0.073 sigma/mean against 0.059
+       (pending).
+   * - V1
+     - In range 0 at tt, tau_p times 0.84 with dt cut from 57 to 40 ps raises the spread from
+       3.04 to 3.6 dB, and to about 5.9 dB at ss_hot.
+     - high
+     - dt is held near the value that offsets the saturation at the lowest rate and tracks it
+       within 15 ps over the corners, chosen together with tau_p (R2).
+     - Tau bench dt_ps at every corner, psd_spread at all corners.
+     - Open, as R2.
+   * - V2
+     - At ss_hot in range 0, a model built from tau_p, dt, the kick and one conversion factor
+       misses the psd bench at both ends of the range by roughly 2 dB, because it leaves out the
+       output made at the discharge edge.
+     - high
+     - The discharge-edge term is measured at each corner by the block run of R3, kept under a
+       tenth of the highest-rate pulse and carried into the spread budget and the model.
+     - The R3 block run at each corner, model_agreement.
+     - Open, as R3. The model is not built.
+   * - V3
+     - Once every bench runs the extracted hp_core, a patch to ``ip/hp_sw.spice`` changes nothing,
+       so the tau_ratio fault is caught nowhere, the gate fault leaves function_tt passing, and a
+       single VDD pin hides the energy split.
+     - low
+     - Every circuit fault patches both the netlist and the layout script and rebuilds the
+       extraction, and hp_core keeps VDDD and VDDA apart (R1, R6).
+     - Both circuit faults caught by tau_ratio and function_tt with the extracted core, and the
+       energy split printed from it.
+     - Open. The layout script draws every device and net from the schematic, so a patch of the
+       schematic alone redraws the faulty core with ``make gds``. This was tried on scratch copies
+       for both faults (LVS of each patched core matched its patched schematic), but the faults
+       wait for hp_core as the extracted leaf (pending ``fault_tau_ratio``, ``fault_function``).
+       hp_core keeps VDDD and VDDA apart.
+   * - V4
+     - Drawn as it stands, the core extracts to 1,266 devices, 781 of them decap fingers, which
+       makes each run about eight times slower and the range-1 psd run longer than 90 minutes.
+     - low
+     - A few wide fingers (400 devices or fewer), error control instead of one 5 ps bound
+       everywhere, checked to 0.1 dB, and the whole sign-off within 120 CPU-minutes (R7).
+     - The timed extracted range-1 psd run, CPU time per bench recorded.
+     - Partly met. 382 extracted devices. The timed extracted range-1 psd run is in
+       doc/design-notes.md, Records.
+   * - V5
+     - Building gb from as many stages as g gives gb the polarity of g, so in range 0 at 1 Gpps
+       the dummies would add to the kick instead of cancelling it, and shortening the gb chain
+       instead worsens its tracking.
+     - medium
+     - One phase splitter matched in delay, then equal tapers for g and gb and for gx and gxb, with
+       no shortening of the gb chain (R2).
+     - g to gb skew on the driver block bench at ss_hot and ff_cold, tau bench kick_pct at every
+       corner.
+     - Open (pending ``gate_skew_print``).
+
+A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
+row at the five corners, schematic), from ``signoff run signoff/hp_core.toml`` for the drawn core,
+or from the bench or test the row names.

@@ -38,42 +38,57 @@ kit, estimated wire loads, the shaper's coil as a lumped L with Q = 10).
 | hp_bank | ip/hp_bank.spice | cap_cmim Ce0, and Ce1 on a bottom-plate NMOS switch closed by r1 |
 | hp_dis | ip/hp_dis.spice | base NMOS discharge segment on g, range-1 segment on gx, half-size dummies on gb, gxb |
 | hp_shaper | ip/hp_shaper.spice | C-L-C band-pass match from the discharge device's R_on to 50 ohm (cap_cmim C1, C2; the coil as L with series R) |
+| hp_core | ip/hp_core.spice, layout/hp_core.py | the drawn core: hp_drv, hp_sw, hp_bank and hp_dis with separate driver (VDDD) and charging (VDDA) supplies, drawn from the kit's PCells by `make gds` |
 | hatpulse | ip/hatpulse.spice | the top, `hatpulse clk data en rst_n rng out VDD VSS`, with the estimated wire loads |
 
 ## Results
 
-Figures from `signoff run signoff/hatpulse.toml` on this circuit (the whole sign-off: every row at
-the five corners, schematic, 3339 s wall on an 8-core machine). That run was made before
-signoff/pending was written, so its verdict line read SIGNOFF FAIL; CI runs the same sign-off with
-the pending list in place: on a clean clone it ended SIGNOFF OPEN, function_tt met, with the same
-figures value for value (2905 s; docs/design-notes.md, Records). **Every figure is from the schematic**; none is from the model or an extracted layout. Corners:
-tt (1.2 V, 27 C), ss_cold / ss_hot (1.08 V, -40 / 85 C, slow passives), ff_cold / ff_hot (1.32 V,
-fast passives). Range 0 runs at 100, 200, 500, 1000 Mpps, range 1 at 50, 100, 250, 500 Mpps.
+Figures from the whole sign-off, `signoff run signoff/hatpulse.toml` (every row at the five
+corners, 30 mismatch samples), run on the schematic with the estimated wire loads of
+ip/hatpulse.spice. **Every figure is from the schematic**. None is from the model, and the locked
+rows do not yet run on the extracted core. The drawn core passes its own sign-off on its extraction
+(below). Corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives),
+and ff_cold and ff_hot (1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1
+at 50, 100, 250 and 500 Mpps. The psd runs of this sign-off used the 5 ps step bound in both ranges.
+Range 1 now runs on ngspice's error control below 500 Mpps, which reads within 0.1 dB of it at tt
+(doc/design-notes.md, "PSD step control").
 
-| row | limit | tt (worst) | worst corner | status |
-|---|---|---|---|---|
-| function_tt: one pulse per 1 bit, none per 0 or disabled, tt | 0 bits | 0 | - | met |
-| function: the same at every corner | 0 bits | 0 | 32 (ss_hot), 16 (ss_cold) | missed at ss; pending |
-| psd_peak_max | <= -41.3 dBm/MHz | -48.41 (range 0, 500 M) | -45.50 (ff_cold, range 0, 500 M) | met |
-| psd_peak_min | >= -56 dBm/MHz | -51.99 (range 1, 50 M) | -56.56 (ss_hot, range 0, 100 M) | missed at ss_hot; pending |
-| psd_spread (per range) | <= 3 dB | 3.04 (range 0), 2.15 (range 1) | 3.40 (ss_hot, range 0) | missed in range 0 at tt, ss; pending |
-| band_width (-10 dB) | >= 1.5 GHz | 3.30 (range 1) | 2.89 (ss_cold, range 1) | met |
-| band_low_edge | 3.1 to 10.6 GHz | 3.29 (range 0, 1 G) | 3.04 (ss_cold, range 0, 1 G) | missed at ss, 1 Gpps; pending |
-| band_high_edge | 3.1 to 10.6 GHz | 8.79 (range 0) | 9.54 (ff_cold, range 0) | met |
-| energy_per_pulse (1 Gpps, range 0, tt) | <= 1.2 pJ | 1.181 (driver 0.798, logic 0.155, charge 0.227) | - | met |
-| psd_mismatch_sigma (30 samples, 100 M, range 0, tt) | <= 0.5 dB | 0.103 | - | met |
-| tau_ratio (lowest rate of each range) | >= 1.35 | 2.01 (range 1) | 1.60 (ff_cold, range 1) | met |
-| model_agreement | <= 1 dB | - | - | model not built; pending |
-| logic_failures, logic_unknown_after_reset | 0 | - | - | logic RTL not built; pending |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | flow not built; pending |
-| reject_2ghz (stretch) | >= 15 dB | 20.2 | 18.9 (ss_hot, range 0) | met |
-| psd_spread_stretch (stretch) | <= 1.5 dB | 3.04 | 3.40 (ss_hot, range 0) | missed |
+| row | limit | schematic, tt | schematic, worst corner | extracted core | status |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 | - | not run | met |
+| function | 0 bits | 0 | 0 at every corner | not run | met |
+| psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | not run | met |
+| psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | not run | met |
+| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | not run | met |
+| band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | not run | met |
+| band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | not run | met |
+| band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | not run | met |
+| energy_per_pulse (1 Gpps, range 0) | <= 1.2 pJ | 1.157 (driver 0.809, logic 0.155, charge 0.193) | - | not run | met |
+| psd_mismatch_sigma (30 samples) | <= 0.5 dB | 0.127 | - | not run | met |
+| tau_ratio | >= 1.35 | 2.16 (range 0), 1.93 (range 1) | 1.55 (ff_cold, range 1) | not run | met |
+| model_agreement | <= 1 dB | - | - | - | model not built; pending |
+| logic_failures, logic_unknown_after_reset | 0 | - | - | - | logic RTL not built; pending |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | - | flow not built; pending |
+| reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | not run | met |
+| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | not run | missed |
+| top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | not run | missed; pending |
+| top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | not run | met |
 
-Other figures of the same run (printed by the benches, no row of their own): dt_ps (charge window
-lost) 57 / 33 at tt (range 0 / 1), up to 123 / 56 at ss_hot / ss_cold; kick_mv (feedthrough at the top
-rate) 2.7 / 1.6 at tt, 12.2 % of Vc at ss_cold in range 0; VDD droop at the top rate 0.81 % / 1.66 %
-at tt, up to 1.93 % (ff, range 1). The design failures behind each miss and the plan's budgets that
-do not hold are in docs/design-notes.md; the review table is docs/review.md.
+The sign-off ended SIGNOFF FAIL only because its pending list still named the rows that this
+circuit now meets. With signoff/pending as committed, the same figures give SIGNOFF OPEN. The rows
+took 17081 s of run time in all (psd 11268 s, mc 2222, func 2191, tau 822, tautop 417, energy 161)
+at six runs at a time on the 8-core machine.
+
+Other figures of the same run, printed by the benches with no row of their own: dt_ps (charge window
+lost at the top rate) 59 / 45 at tt (range 0 / 1), 44 to 123 over the corners in range 0; kick_pct
+(feedthrough at the top rate) 6.0 / 1.6 % at tt, up to 11.6 % at ss_cold in range 0; VDD droop at
+the top rate 0.80 / 1.80 % at tt, up to 2.10 % (ff_cold, range 1).
+
+The drawn core (doc/hp_core_layout.png, 86.1 x 343.3 um, 382 extracted devices) passes
+`signoff run signoff/hp_core.toml`: DRC clean, LVS matched, and the core bench on the extraction
+reads t_dis_ps 66 (tt) and at most 115 (ss_hot) against its 160 ps row. The planted layout fault
+(the discharge source strap left open) fails LVS. The design failures behind each miss and the
+budgets that do not hold are in doc/design-notes.md, and the review table is doc/design_review.rst.
 
 ## Commands
 
@@ -86,16 +101,21 @@ do not hold are in docs/design-notes.md; the review table is docs/review.md.
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints; the macro is not signed off while a row stands there.
 
-Other targets: `make stim` regenerates the stimulus patterns in bench/stim/ (committed, with their
-generator `bench/stim/gen_patterns.py`); `make psd-r1-timed` times one range-1 psd run at tt.
+Other targets: `make gds` draws the core into build/gds/hp_core.gds (never committed) with
+`$PYTHON_EXE`, which must have the klayout module; `make stim` regenerates the stimulus patterns in
+bench/stim/ (committed, with their generator `bench/stim/gen_patterns.py`); `make psd-r1-timed`
+times one range-1 psd run at tt; `make crossings` runs each block's shortest bench at the crossed
+corners (signoff/sweeps/crossings.toml), once and outside CI.
 
 ## Layout of the repository
 
-- `ip/` the circuit, one block a file; `bench/` the ngspice benches (func, psd, tau, energy, mc and the
-  shaper block bench) and their stimulus;
+- `ip/` the circuit, one block a file; `bench/` the ngspice benches (func, psd, tau, tautop, energy,
+  mc, the shaper block bench and the core bench) and their stimulus;
+- `layout/` the script that draws hp_core from the kit's PCells, and the one that draws its picture;
 - `hatpulse/` the PSD tool (ngspice raw reader, OOK line PSD and band of the averaged pulse) and the
   func bench's measure; `tests/` their tests, `tests/cases/` the inputs the project writes;
-- `signoff/` the sign-off configuration, the specification's limits (`hatpulse.limits.toml`) and
-  `pending`, the open items;
-- `docs/design-notes.md` every design failure met, with its cause, fix and run, and the records;
-  `docs/review.md` the review table.
+- `signoff/` the sign-off configurations (`hatpulse.toml` for the macro, `hp_core.toml` for the
+  drawn core, `sweeps/crossings.toml` outside CI), the specification's limits
+  (`hatpulse.limits.toml`) and `pending`, the open items; `tests/faults/` the planted faults;
+- `doc/design-notes.md` every design failure met, with its cause, fix and run, and the records;
+  `doc/design_review.rst` the review table.

@@ -1,0 +1,702 @@
+# Hatpulse design notes
+
+How each block and bench works and why it is sized as it is, then each design failure met while
+building the macro: what failed, its cause, its fix, and the run that showed it. Figures are from
+the schematic (ngspice, kit models, estimated wire loads) unless a line says otherwise; no block is
+drawn yet, so no figure here comes from an extracted layout. Runs named
+`signoff sim signoff/hatpulse.toml BENCH --corner C` are the project's benches run one at a time;
+"scratch" runs are exploratory decks that are not part of the repository.
+
+## Block notes
+
+### hatpulse
+
+The top joins the six blocks as README.md's block diagram shows. For each 1 bit the charging switch
+fills vs only for the clk high time Tpc = Tb/4, so the stored energy follows
+E = 1/2 C_vs Vdd^2 (1 - exp(-Tpc/tau_p))^2. While Tpc is much shorter than tau_p, E falls as Tb^2
+and the discrete PSD stays flat over a tenfold rate change without amplitude tuning.
+
+hatpulse_core holds the wiring with the supply split three ways. VDDL feeds hp_logic, VDDD feeds
+hp_drv and its decap, and VDDA feeds hp_sw's charging path. The split is there only so that the
+energy bench can meter each share, and hatpulse joins all three to VDD. The wire loads in
+hatpulse_core are estimates for the schematic, and each is dropped once the net it stands for is
+drawn and extracted.
+
+### hp_logic
+
+hp_logic is built from kit standard cells only. data is sampled at the rising edge of clk and
+changes at its falling edge. When data·en is 1 at rising edge k, rz_n is low for the clk high time
+of cycle k+1. It stays high through 0 bits, while en = 0 and in reset (rst_n is asynchronous and
+active low). rz_n drives hp_drv's first stage (about 10 fF). r1 and r1_n are rng buffered and
+inverted. Both are static, and the file gave each about 60 fF of range-select gates. Note that r1
+also drives the gate of hp_bank's 160 um bottom-plate switch, which that figure leaves out.
+
+The delays below were run at tt (1.2 V, 27 C, 10 fF on rz_n, sources through hp_srcbuf).
+
+| edge | delay |
+|---|---|
+| clk rising to rz_n falling | 130 ps |
+| clk falling to rz_n rising | 113 ps |
+
+rz_n is therefore low 17 ps less than clk is high, and 33 ps less at ss (1.08 V, -40 C). The supply
+energy is 0.16 pJ per pulse at 1 Gpps with PRBS7, of which the clocks of the flop and the clock
+gate take 34 fJ every cycle, pulse or not. The flop is the kit's smallest with an asynchronous
+reset, because its one load is the clock gate's latch input.
+
+The output inverter's edge is set by gclk's own slope, a 66 ps rise from the clock gate's _1 output
+stage. inv_2 gives a 39 ps fall and a 44 ps rise (10-90 %) into about 10 fF at tt. inv_4 gains only
+1 to 7 ps of edge for 12 ps more delay and 12 fJ more a pulse, and inv_1 gives 56 and 72 ps edges.
+The range buffers are _1 cells because their loads are static. Their speed only sets how fast a
+range change settles.
+
+### hp_drv
+
+hp_drv is non-inverting. a (rz_n) falls for the clk high time of each 1 bit and g falls with it, so
+hp_sw's switch conducts and hp_dis is off while vs charges. At the end of the window g rises, hp_dis
+turns on, vs steps to VSS and the shaper rings. gx drives hp_dis's range-1 segment. It follows g in
+range 1 and is held low in range 0, where its whole path is held still, so range 0 pays nothing for
+the range-1 segment. gb and gxb are the complements of g and gx, edge for edge, for the half-size
+dummies in hp_dis.
+
+| output | stages | first or gating stage |
+|---|---|---|
+| g | a, g1, g2, g3, g | g1 is a NAND2 with its second input tied on |
+| gb | g1, f2, f3, f4, gb | branches off g1, one inversion more than g |
+| gx | a, x1, x2, x3, gx | x1 is NAND2(a, r1), the range-1 gate |
+| gxb | x1, f2x, f3x, f4x, gxb | f3x is NOR2(f2x, r1_n), which holds gxb low in range 0 |
+
+Each chain has the same stage structure as its twin (a NAND replica in g, a NOR replica in gb), so
+the four outputs see matched stacks and track over corners.
+
+The edges are asymmetric on purpose. g rises fast (about 37 ps, 10-90 %, at tt), so the discharge
+device turns on in a step and vs falls in R_on C_vs. g falls slowly (about 108 ps at tt), so the
+discharge device turns off in the slow regime, where most of its channel charge leaves through the
+source to VSS rather than into vs. gb mirrors both edges (about 139 ps rise and 37 ps fall) so that
+the dummies cancel what is left. The window between g's 50 % crossings stays that of a (231 ps
+against 231 ps at 1 Gpps, tt, on the block bench below). The slow fall only delays the instant at
+which the switch conducts, and the tau bench reads that delay as dt.
+
+The loads count the gate in inversion (W L Cox with Cox about 12.8 fF/um^2, overlap not counted)
+and the top's wire loads.
+
+| net | load | made of |
+|---|---|---|
+| g | ~0.22 pF | hp_dis base segment 80 um, hp_sw switches 24 and 16 um, 20 fF of wire |
+| gx | ~0.45 pF | hp_dis range-1 segment 256 um, 20 fF of wire |
+| gb | ~0.08 pF | base dummy 40 um (drain and source on vs), 15 fF of wire |
+| gxb | ~0.23 pF | range-1 dummy 128 um, 15 fF of wire |
+
+The figures below were measured at tt on a block bench (scratch `drvb.py`) of hp_drv with hp_sw,
+hp_bank, hp_dis, hp_shaper and the wire loads, on an ideal supply, for one 1 Gpps window. The skew
+at the other corners is under "Feedthrough kick far above the plan's estimate" below.
+
+| figure | range 0 | range 1 |
+|---|---|---|
+| g fall / rise | 109 / 37 ps | |
+| gb rise / fall | 139 / 37 ps | |
+| g to gb skew, at g's fall / rise | -3.8 / +1.6 ps | |
+| gx fall / rise | | 126 / 36 ps |
+| gxb rise / fall | | 119 / 34 ps |
+| gx to gxb skew, at gx's fall / rise | | -3.4 / +3.1 ps |
+| g and gx 50 % crossings, fall / rise | | within 0.5 / 1.7 ps |
+| supply charge as energy, per pulse | 0.80 pJ | 2.5 pJ |
+
+Every device has L = 0.13 um except the decaps. Junction areas are left at 0, so the kit
+subcircuit computes as, ad, ps and pd from w and ng.
+
+The local decap is sized on the charge drawn from VDD. At tt in range 0 the first driver drew about
+0.19 pC a pulse as g fell and 0.41 pC as g rose, and in range 1 about 0.62 and 1.36 pC. hp_sw draws
+about 0.2 pC more during the 250 ps window at 1 Gpps. Holding VDD within 1 % (12 mV) on the ~0.4 pC
+of the window asks for about 30 pF or more. With 30 pF, range 1's rise-edge charge sagged VDD enough
+to slow g's rise, so the undamped part Cf is 40 pF. The bond wire (1 nH, 0.3 ohm) resonates with Cf
+near 0.8 GHz, at the pulse rate, with Q about 17 from the wire's 0.3 ohm. A 1 Gpps pattern rang
+-0.13/+0.21 V with no decap and +-20 mV with Cf alone.
+
+Cf is NMOS in inversion, 12.8 fF/um^2 at 1.2 V. Its L of 2 um keeps the channel RC near 12 ps, which
+the quasi-static kit model does not show. That figure (1.16 kohm/12 per 128 fF finger) was worked
+out on the earlier 5 x 2 um fingers. The channel RC goes with L^2 and not with the finger width, so
+it holds for the present 39 fingers of 40 x 2 um, which are few and wide so that the extracted core
+stays small.
+
+The damping branch Cd + Rd is the parallel-RC damping of an LC filter, with Cd = 1.5 Cf and
+Rd ~ sqrt(L/Cf) = 5 ohm, near the optimum 1.1 sqrt(L/Cf) for n = Cd/Cf = 1.5. Seen from the driver
+behind the bond wire, the supply impedance peaks at 7.6 ohm (0.59 GHz) instead of 79 ohm (0.80 GHz)
+with Cf alone, and a single pulse's ringing falls about 5x per ns (Q ~ 1) instead of about 20 % per
+ns. Rd is rppd 40 x 0.5 um, 3.3 ohm of body and 2 x 0.9 ohm of heads, 5.0 ohm at tt, and it carries
+AC current only. Cd is 60 pF in 59 fingers of 40 x 2 um. Cf and Cd together have about 7800 um^2 of
+gate and leak about 3.5 uA at 1.2 V, 27 C (about 6 fJ a pulse at 1 Gpps).
+
+### hp_sw
+
+While g is low, during the charge window Tpc = Tb/4 - dt, vs charges towards VDD with
+tau_p = R_seg C_vs (Shen et al. 2015, Sec. II-A, eq. 8 to 11). tau_p is kept longer than Tpc, so the
+stored energy falls as Tpc^2 with the rate. R_seg is an rppd resistor (260 ohm/sq, +-10 % over
+corners) and not the PMOS channel, so tau_p follows the passives (rppd and cap_cmim) rather than the
+transistors.
+
+Each range has its own segment. A static select PMOS (gate r1 or r1_n) picks the segment, and the
+switch PMOS (gate g) opens and closes the window. The order is VDD, select, switch, rppd, vs. With
+the resistor on the vs side, the switch's gate-drain charge reaches vs only through R_seg (a
+low-pass with C_vs), and the switch always sees the full gate drive. Switch and select were to stay
+within about 10 % of R_seg so that tau_p moves with the passives. In range 0 they come to about
+145 ohm, about 12 % of R_seg,0. The range-1 segment is narrower, with R_seg,1 about 1.2 R_seg,0, so
+that tau_p,1 is about 2 tau_p,0 with the larger range-1 bank. VSS is only the substrate terminal of
+the rppd bodies.
+
+### hp_bank
+
+The bank stores E = 1/2 C_vs Vc^2 for each pulse (Shen et al. 2015, Sec. II-A, eq. 7). C_vs, which
+includes the shaper's C1 and the drains on vs, sets tau_p with R_seg. R_on C_vs of the discharge
+device sets the fall of the pulse (about 25 ps in range 0 and 10 ps in range 1). The unit capacitor
+is 19 um x 19 um, about 0.54 pF at 1.5 fF/um^2. Every unit is its own instance, so that the layout
+can interleave the Ce0 and Ce1 units and mismatch draws each unit. Ce0 (4 units, 2.17 pF) is always
+on vs. Ce1 (4 units, 2.17 pF) is switched in by r1 through an NMOS at its bottom plate. The switch
+sits at the quiet VSS end, so its channel sees no swing beyond Vc, and its static gate costs no
+energy per pulse.
+
+### hp_dis
+
+At the end of the charge window g (and gx in range 1) rises and hp_dis pulls vs from Vc to VSS, so
+the step reaches the shaper behind R_on. In Shen et al. 2015 (Sec. II-A) this is M10, which
+"discharges the stored energy, generating a current impulse". The level in each range goes as
+Vc^2 k / R_on, with a line PSD of 0.5 Vc^2 k / (16 pi^2 f^2 R_on Tb^2). Range 1's tau_p is twice
+range 0's, so range 1 needs about a quarter of range 0's R_on. We therefore split the device into a
+base segment on g, used in both ranges, and a range-1 segment on gx, held low in range 0. Both are
+separate instances without m, so each draws its own mismatch.
+
+As g moves, the channel charge and gate-drain overlap of the discharge devices couple a step into vs
+(about 20 mV at tt for the base segment, against a Vc of about 50 mV at 1 Gpps). Half-size dummy
+NMOS with drain and source on vs, driven by the complements gb and gxb, take up that charge on each
+edge, as in the usual dummy-switch cancellation. "Feedthrough kick far above the plan's estimate"
+below has the runs.
+
+### hp_shaper
+
+The step -Vc reaches the shaper behind hp_dis's R_on, in parallel with the bank. The available power
+caps the output at |G(f)|^2 <= (Vc / 2 pi f)^2 50 / (4 R_on). C1 (series) and the coil L (shunt at
+m) resonate near the band centre, and C2 (series) couples m to the 50 ohm port. R_on is about 9 ohm
+in parallel with C_vs in range 0 and about 2.2 ohm in parallel with C_vs,1 in range 1. The values
+were chosen by a linear sweep (source R_on || C_vs, coil Q = 10, caps +-10 %) for the largest power
+share k with the -10 dB band of |G|^2 inside 3.6 to 10.1 GHz and at least 2.5 GHz wide in both
+ranges. The coil is a lumped model (L with series R, Q = 10 at 6.5 GHz) outside the drawn core,
+because the kit has no inductor model and extraction gives no inductance.
+
+### hp_core
+
+hp_core is the one cell that is laid out (layout/hp_core.py) and extracted. It wires hp_drv, hp_sw,
+hp_bank and hp_dis as hatpulse_core does, but without wire loads, since the extraction gives them.
+VDDD feeds hp_drv and its decap, VDDA the charging path of hp_sw, and the macro joins both to VDD.
+
+The bank's six units are drawn in one checkerboard with Ce0 and Ce1 interleaved. hp_dis sits under
+it, its base and range-1 segments interdigitated with their dummies in 9 um fingers, so that vs runs
+to VSS through a short and wide loop. The charging resistors are rppd unit strings with dummies at
+their ends. Each driver tree (g and gb, gx and gxb) is one pair of rows with a column for each
+stage, so that the small stages are wired on short local metal. Only the supplies and ports run in
+the side trunks. The decap fills the rows below.
+
+### Shared bench and stimulus
+
+bench/common.inc is the bench around the macro that the whole-circuit decks share. Ideal sources
+feed the macro through kit buffers (hp_srcbuf), for real edges and source impedance. VDD comes from
+{vdd} through the bond-wire model, and out is loaded by the 50 ohm antenna. The deck that includes
+it adds a pattern file (stim/*.inc) that drives clk_i, data_i, en_i and rst_i, sets .param tb, tr,
+t0 and rng, and picks the data and enable that reach the macro on data_s and en_s.
+
+hp_srcbuf (bench/stim/sources.spice) gives an ideal PWL or PULSE edge the edge and source impedance
+of an on-chip logic net, as the macro sees in a system. Its supply VDDB is a clean bench supply at
+{vdd}, apart from the macro's VDD, so that the stimulus energy is not counted in the macro's supply
+energy. inv_1 comes first because its small input is all the ideal source drives, and its output
+gives the next stage a real, finite edge whatever tr the deck sets. buf_2 then inv_2 drive the pin,
+with edges of about 38 ps rising and 28 ps falling into a macro input of 5 to 10 fF and the source
+resistance of a _2 cell. This chain was picked from 16 kit-buffer chains (one to four cells)
+because its rise and fall delays match. Run at 1 Gpps into a dfrbpq_1 and lgcp_1 clock load, it
+gives a clk high time at the pin of tb/4 + 0.6 ps at tt, and within +1.7 ps at ss (1.08 V, -40 and
+85 C) and ff (1.32 V, -40 C). buf_1 + buf_4 shortens it by 7 to 15 ps, and inv_1 + inv_2 lengthens
+it by 3 to 11 ps.
+
+hp_bondwire is the supply path of one pin (bond wire and package), 1 nH in series with 0.3 ohm as
+ideal L and R. It is used in the benches only, between the {vdd} source and the macro's VDD, and a
+deck can also put one between 0 and the macro's VSS.
+
+### func bench
+
+bench/func.sp runs four transients, range 0 at 100 Mpps and 1 Gpps and range 1 at 50 and 500 Mpps.
+Each runs the func_prbs5 pattern. A lead-in (reset in the first two bits) is followed by one PRBS5
+period with en = 1, then 16 PRBS bits with en = 0. The lead-in is 8 bits at 1 Gpps, 4 at 500 Mpps
+and 3 below, so that it lasts about 8 ns or more at every rate. The data and enable of the shorter
+lead-ins come from func_prbs5_lead4_data.inc and func_prbs5_lead3_data.inc, selected by {pat}.
+
+The post step (python3 -m hatpulse.func) places each bit's one-period window on the measured latency
+of the averaged pulse. It counts a 1 bit only if that window holds more than half the mean 1-bit
+energy, and a 0 or disabled bit with more as an error. Every 1 counts as an error when the windowed
+pulse's line level lies below -56 dBm/MHz. The total is func.bit_errors. The step is left to
+ngspice's error control, because the test needs each bit's energy to within a few per cent and not
+the spectrum.
+
+### psd bench
+
+bench/psd.sp runs four rates per range. Range 0 runs 1000 and 500 Mpps with PRBS7 and 200 and
+100 Mpps with PRBS5. Range 1 runs 500 and 250 Mpps with PRBS7 and 100 and 50 Mpps with PRBS5. The
+lead-in before the analysed period lasts about 8 ns or more, with 8 bits at 1 Gpps (prbs7.inc), 4 at
+500 Mpps and 3 at 250 Mpps and below, and {pat} picks the data source. Each transient is written to
+its own raw file, psd_<rate>.raw. The post step (python3 -m hatpulse.psd) prints psd_peak, the band
+(bw10_ghz, f_lo_ghz, f_hi_ghz) and rej_2g_db for every rate, then spread_db over the four. The deck
+itself prints droop_pct, the VDD droop at the macro pin at the range's top rate, taken as the
+minimum of v(VDD) after the lead-in against {vdd}. The step is bounded at 5 ps, about 33 points a
+period of the ~6 GHz ringing, except in range 1 at 250 Mpps and below, where ngspice's error control
+(trtol = 1, 50 ps bound) halves the run ("PSD step control" below has the runs).
+
+### mc bench
+
+bench/mc.sp runs the whole macro at 100 Mpps, range 0, with PRBS5. signoff draws each mismatch
+sample (samples = 30 in the row, fixed seeds), so the deck holds no seed. The post step
+(python3 -m hatpulse.psd) prints psd_peak of the sample, and the row judges its sigma. The step is
+left to ngspice's error control. Its bias on psd_peak (about -0.1 dB against a 5 ps step at tt) is
+the same in every sample, so the sigma is not moved.
+
+### tau bench
+
+bench/tau.sp lets the whole macro (hp_logic, hp_drv, hp_sw and hp_bank, loaded by hp_dis and
+hp_shaper) charge an empty bank once, at the lowest and at the top rate of the range. The pattern
+is 'single', one 1 bit after reset and then idle bits. Vc is vs at the moment g starts to rise
+(10 % of VDD), the end of the charge window. With Vc = Vdd (1 - exp(-(Tpc - dt)/tau_p)) and
+Tpc = Tb/4 at both rates,
+
+    x     = -ln(1 - Vc/Vdd) = (Tpc - dt) / tau_p
+    tau_p = (Tpc_lo - Tpc_hi) / (x_lo - x_hi)
+    dt    = Tpc_lo - tau_p x_lo
+
+The deck prints tau_ratio = tau_p / Tpc at the lowest rate (row >= 1.35), tau_ns, dt_ps, vc_lo_mv
+and vc_hi_mv. At the top rate it prints kick_mv, how far vs falls below 0 within 200 ps of g's
+falling edge (the same-sign feedthrough step), and kick_pct, kick_mv against vc_hi_mv (budget 8 %).
+
+### energy bench
+
+bench/energy.sp runs hatpulse_core at 1 Gpps, range 0, with PRBS7. Its three supply groups are fed
+from the macro's VDD pin through ammeters, VDDL for hp_logic, VDDD for hp_drv with its decap and
+VDDA for hp_sw's charging path. The energy is taken from the ideal {vdd} source over one whole PRBS7
+period, the windows of bits 8 to 134 from clk rising edge 9 to 136 (127 bit periods, 64 ones), and
+divided by the 64 emitted pulses to give pj_per_pulse. The shares logic_pj, drv_pj and charge_pj
+are each taken at the macro pin's voltage.
+
+### shaper bench
+
+bench/shaper.sp is a small-signal bench of hp_dis, hp_bank and hp_shaper at each range's discharge
+resistance. It feeds no row and only prints. The discharge step reaches the shaper as a Thevenin
+step Vc/(j 2 pi f) behind R_on, in parallel with the bank. The AC source sits in the source lead of
+hp_dis (its VSS port), with the segments that conduct in each range held on, so out / v(src) = H(f)
+and the output spectrum of a step Vc is |G(f)|^2 = Vc^2 |H|^2 / (2 pi f)^2. The available power of
+that step is (Vc / 2 pi f)^2 / (4 R_on), so the power share at the shaper's output is
+k(f) = 4 R_on |H(f)|^2 / 50. R_on is read from a copy of hp_dis biased the same way with 20 mV on
+vs. The bench prints these figures for range 0 and range 1 (suffix 0 or 1).
+
+| figure | meaning |
+|---|---|
+| `ron0`, `ron1` | R_on (ohm) |
+| `k0`, `k1` | power share at the peak of \|G\|^2 |
+| `fpk0_ghz`, `fpk1_ghz` | frequency of that peak |
+| `flo0_ghz`, `fhi0_ghz`, `flo1_ghz`, `fhi1_ghz` | edges of the -10 dB span of \|G\|^2 around its peak |
+| `bw0_ghz`, `bw1_ghz` | width of that span |
+| `rej0_db`, `rej1_db` | \|G(f_pk)\|^2 / \|G(2 GHz)\|^2 in dB |
+
+### core bench
+
+bench/core.sp measures the discharge time of vs on the drawn core alone, for one 1 bit at 1 Gpps in
+range 0. a is driven through the kit buffer chain of the other benches and falls for one charge
+window (Tb/4 at 1 Gpps). When it rises, g rises and hp_dis empties the bank into the shaper and
+50 ohm. t_dis_ps runs from g's 50 % crossing until vs falls below 10 % of the value it had then
+(vc_mv). The extraction is capacitance only, so the figure follows R_on, C_vs with the wiring on it,
+and the edge that the driver gives g through its own wiring.
+
+## Records
+
+- **Range-1 psd run at tt, timed (F7).** `signoff sim signoff/hatpulse.toml psd --corner tt`,
+  range 1 (50, 100, 250, 500 Mpps; 2.05 us of transient, 5 ps step bound): 25 min 15 s wall, run
+  alongside the range-0 run and two other simulations on the same 8-core machine, with the first
+  driver (no feedthrough dummies). Range 0 (1.03 us of transient) took about 12 min in the same
+  run.
+- **Range-1 psd run at tt, timed, first circuit with dummies (F7).** `make psd-r1-timed` (= `signoff sim
+  signoff/hatpulse.toml psd --corner tt --at rng=1` under /usr/bin/time): **1787 s wall** (29.8 min),
+  alongside the range-0 psd run at tt (about 25 min) and, for its first 10 minutes, the func bench
+  at tt, on the same 8-core machine. It printed psd_peak -51.99 to -49.85 dBm/MHz, spread 2.15 dB,
+  band 3.95-8.17 GHz (bw10 at least 3.30 GHz), droop_pct 1.66. It took about 18 % longer than the
+  first driver's run, under a different load on the machine; the two causes are not separated.
+- **Whole sign-off run, first circuit.** `signoff run signoff/hatpulse.toml` (every row at the five
+  corners, 30 mismatch samples): 3339 s wall (55.6 min) on the 8-core machine, with nothing else
+  running; the slowest runs were the range-1 psd runs (about 30 min each). Its figures are README.md's
+  table. It was made before signoff/pending existed, so it ended SIGNOFF FAIL.
+- **CI wall time.** `.ci/run` on a clean clone of the first commit of this circuit, with an empty
+  HOME: **2905 s wall** (48.4 min), over the 30 min aim (listed as `ci_wall_time`). pytest: 78 passed,
+  1 expected failure (the listed band-estimator miss); `signoff run signoff/hatpulse.toml` ended
+  SIGNOFF OPEN with function_tt met, and its spec figures were equal, value for value, to the whole
+  sign-off run above.
+- **Whole sign-off run, leaner charge path (schematic).** `signoff run signoff/hatpulse.toml -j 6`
+  (every row at the five corners, 30 mismatch samples for each of three rows): 2938 s wall for the
+  rows. Every locked row that has a bench is met. The own row top_rate_vc_mismatch is missed
+  (0.073 against 0.059 sigma/mean). The run times of its runs, from their folders' file times with
+  six runs at a time on the 8-core machine, sum to 17081 s (285 min):
+
+  | bench | runs | run time (s) |
+  |---|---|---|
+  | psd | 10 | 11268 (range 0 789 to 888 each, range 1 1180 to 1507 each) |
+  | mc | 30 | 2222 |
+  | func | 5 | 2191 |
+  | tau | 10 | 822 |
+  | tautop | 30 | 417 |
+  | energy | 1 | 161 |
+
+  The psd runs of this sign-off used the 5 ps bound in both ranges.
+
+- **Crossed corners (schematic).** `make crossings` (= `signoff run signoff/sweeps/crossings.toml
+  -j 3`): each block's shortest bench once at four crossed corners, ss at -40 C and 1.32 V
+  (ss_cold_hv), ff at 85 C and 1.08 V (ff_hot_lv), ss devices with bcs passives at 85 C and 1.08 V
+  (ss_bcs) and ff devices with wcs passives at -40 C and 1.32 V (ff_wcs). SIGNOFF PASS, 307 s wall,
+  797 s of CPU. Nothing missed, so no case became a row of hatpulse.toml.
+
+  | corner | tau_ratio (range 0 / 1) | dt_ps (range 0) | kick_pct (range 0) | core t_dis_ps | shaper band, range 0 (GHz) | shaper band, range 1 (GHz) |
+  |---|---|---|---|---|---|---|
+  | ss_cold_hv | 2.50 / 2.23 | 54 | 7.1 | 94 | 3.64 to 10.02 | 3.91 to 8.43 |
+  | ff_hot_lv | 1.83 / 1.62 | 61 | 3.7 | 108 | 4.03 to 10.55 | 4.33 to 9.04 |
+  | ss_bcs | 1.91 / 1.72 | 126 | 9.0 | 116 | 4.02 to 10.51 | 4.32 to 9.08 |
+  | ff_wcs | 2.43 / 2.18 | 44 | 4.9 | 95 | 3.64 to 10.02 | 3.91 to 8.43 |
+
+  The core bench ran on the schematic here. The shaper's own upper edge comes within 0.05 GHz of
+  10.6 GHz at ff_hot_lv, where R_on is highest. That is the small-signal span of the shaper alone,
+  and in the whole circuit the upper edge is at most 9.77 GHz (ff_cold).
+
+- **Range-1 psd run on the extracted core, timed (R7).** `signoff sim` of the psd bench at tt,
+  range 1, on a scratch configuration with hp_core as the extracted leaf (382 devices), with the
+  range-1 step control of the psd bench (5 ps bound at 500 Mpps, error control below): **2001 s of
+  CPU** (2004 s wall) against 738 s for the same run on the schematic, so the extraction costs
+  about 2.7 times the run time. func at tt took 999 s on the extracted core. The run read psd_peak
+  -51.32 to -45.58 dBm/MHz and a spread of 5.74 dB, from the stretched window of the next note.
+
+## Failures and their fixes
+
+### Feedthrough kick far above the plan's estimate (F2)
+- **What:** at 1 Gpps, range 0, vs dipped about 20 mV as g fell (charge start) and rose about
+  15-20 mV as g rose, before the discharge; Vc at 1 Gpps is only 35-50 mV. The 1 Gpps line came out
+  up to 4 dB above the 100 Mpps line; range-0 spread 5.7 dB (scratch run, crude inverter-chain
+  driver). With the first real driver and the dummies' gates held at VSS, the tau bench printed
+  kick_mv = 16.5 (47 % of Vc) in range 0 and 34.1 (115 %) in range 1, and the psd bench a spread of
+  4.2 dB (range 0) and 4.8 dB (range 1) at tt.
+- **Cause:** the plan's estimate (0.35 Vdd 0.18 ps/(R_on C_vs), about 3 mV) counts only part of the
+  gate-drain overlap charge. With a 40 ps gate edge against R_on C_vs = 25 ps the discharge device
+  switches in the fast regime: half its channel charge (W L Cox (Vgs - Vt) / 2, about 37 fC for the
+  80 um base segment) goes into vs on turn-off and is drawn from vs on turn-on, on top of the overlap
+  charge. The ratio feedthrough / Vc at the top rate is (C_ft / C_vs)(tau_p / Tpc,top) and does not
+  depend on C_vs once R_on C_vs is fixed, so no resizing of the bank removes it.
+- **Fix:** complementary outputs gb, gxb from hp_drv and half-size dummy NMOS on vs in hp_dis (drain
+  and source on vs), the plan's own fallback for F2, needed in both ranges, together with a slow
+  falling edge on g and gx (about 108 ps at tt, from a weak stage-4 NMOS) so that the discharge
+  devices turn off in the slow regime, their channel charge leaving mostly to VSS. A slow fall alone
+  (scratch runs) removed most of the turn-off kick but not the turn-on spike; the dummies, driven
+  edge for edge by gb and gxb (each output stage sized for the matching edge), take up the rest.
+  The gb chain branches off the g chain's first stage, the gxb chain off the gx chain's, with a
+  NOR stage that holds gxb low in range 0 so that the range-1 dummy adds no capacitance to vs there.
+- **Result:** `signoff sim signoff/hatpulse.toml tau --corner tt`: kick_mv 2.68 (6.2 % of Vc at
+  1 Gpps) in range 0 and 1.61 (3.0 %) in range 1, from 16.5 and 34.1; tau_ratio 2.09 / 2.01, dt_ps
+  57 / 33. The same bench on a scratch copy of the tree at the slow corners: kick 12.2 % (ss_cold)
+  and 11.6 % (ss_hot) of Vc in range 0, over the plan's 8 % budget; open. On a block bench (scratch
+  `drvb.py`, ideal supply, one 1 Gpps window) the g -> gb skew is -3.8 / +1.6 ps at tt (falling /
+  rising edge of g) but +17.8 ps on the rising edge at ss_hot and -8 ps on the falling edge at
+  ff_cold, over the plan's 5 ps; open for the corner work.
+- **Cost:** the driver's share of the supply energy rose from 0.725 to 0.798 pJ a pulse (energy
+  bench, tt); the macro's total is 1.181 pJ against the 1.2 pJ row (1.6 % margin).
+- **Runs:** scratch `core/quick.py` (crude driver); `signoff sim ... tau --corner tt` and
+  `... psd --corner tt` with gb, gxb at VSS; with the final driver `signoff sim ... tau` and
+  `... energy` at tt, and the tau bench at ss_cold, ss_hot, ff_cold, ff_hot on a scratch copy.
+
+### Shaper power share k in range 1 below the plan's 0.3 (F1)
+- **What:** the shaper block bench gives k = 0.39 in range 0 (R_on 8.0 ohm) but 0.22 in range 1
+  (R_on 1.9 ohm) at tt, 0.23 at ss_cold, 0.22 at ff_hot.
+- **Cause:** a C-L-C match from a 2 ohm source in parallel with 4.7 pF to 50 ohm over a band 4.5 GHz
+  wide is limited by its Q (Bode-Fano); the same network must also serve range 0's 8 ohm source, and
+  the -10 dB band must stay 0.5 GHz inside 3.1 / 10.6 GHz at every corner. A linear sweep of C1, L,
+  C2 over both ranges, caps +-10 % and R_on x0.75 to x1.35, found no set with k >= 0.3 in range 1
+  that keeps the band margins (best worst-case k 0.21).
+- **Fix:** none in the shaper; the budget is not met. The level in range 1 is held by its lower R_on
+  (k / R_on = 0.11 /ohm against 0.05 /ohm in range 0): range 1 reads 1 to 2 dB below range 0 at tt,
+  inside the window.
+- **Run:** `signoff sim signoff/hatpulse.toml shaper --corner tt` (and ss_cold, ff_hot); scratch
+  sweep `shaper_opt2.py`.
+
+### Logic energy over its 0.1 pJ budget
+- **What:** hp_logic takes 0.159 pJ per pulse at 1 Gpps, PRBS7, tt (0.163 pJ with PRBS5).
+- **Cause:** the flop and the clock gate are clocked every cycle, pulse or not (19.6 fJ and 14.6 fJ a
+  cycle), which at half ones is about 70 fJ per pulse before any pulse is made.
+- **Fix:** none; the flop keeps the plan's phasing (the pulse one cycle after the sample, reset that
+  cuts a pulse in progress). A flop-less variant (and3 into the gate) took 0.096 pJ but moves the
+  pulse into the sampling cycle. The binding row (1.2 pJ for the whole macro) carries it.
+- **Run:** scratch `logic/p7.sp`, `logic/cells.sp` (each cell on its own supply).
+
+### Driver energy over its 0.4 pJ budget (F9)
+- **What:** hp_drv takes 0.725 pJ per pulse in range 0 at 1 Gpps, tt (0.55 at ss, 0.95 at ff).
+- **Cause:** charging g's load (about 0.2 pF with Miller) costs 0.245 pJ a pulse by itself and stage
+  4's own gate about 0.17 pJ; 40 ps edges on that load need that stage. A sizing sweep gave 68/80 ps
+  edges at 0.40 pJ and 46/52 ps at 0.54 pJ.
+- **Fix:** none yet for the budget; the edges were kept. The whole-macro row is checked by the
+  energy bench. With the feedthrough outputs gb, gxb (F2 above) the driver takes 0.798 pJ at tt
+  (`signoff sim signoff/hatpulse.toml energy --corner tt`).
+- **Run:** scratch `drv/` sweeps 1-3 and a per-stage supply meter.
+
+### gx led g by 8 ps (fall) and 18 ps (rise)
+- **What / cause:** the gx chain was first scaled by total width with its own finger counts; single-
+  and multi-finger devices carry different drain area per um, so the chains' stage delays differed.
+- **Fix:** the gx chain uses the g chain's finger widths with about 7/3 of the fingers, and its first
+  stage is trimmed: skew within 2.2 ps at tt, 4.1 ps at ss, 0.8 ps at ff.
+- **Run:** scratch `drv/skew.py`, `drv/skew2.py`.
+
+### Floating stack node in the gated gx stage
+- **What / cause:** in range 0 the NAND stage's stack node x1m floated and followed a through the top
+  NMOS's gate capacitance, swinging 0.43 V a pulse.
+- **Fix:** a small PMOS clamp gated by r1 holds x1m at VDD in range 0.
+- **Run:** scratch `drv/` range-0 bench.
+
+### Range-1 edges and droop
+- **What:** in range 1 at 100 Mpps the g and gx rising edges reach 43 ps at tt (budget 40 ps), and the
+  VDD droop at 500 Mpps is 16.4 mV (1.36 %, budget 1 %) at its minimum, 26 ps into the window.
+- **Cause:** range 1's edge charge (0.62 pC and 1.36 pC a pulse) sags VDD through the bond wire; with
+  an ideal supply the edge is 39.7 ps.
+- **Fix:** the fast decap was raised from 30 pF to 40 pF (range-1 edge 40.8 -> 40.2 ps at 1 Gpps);
+  the remaining miss is open (about 60 pF would be needed).
+- **Run:** scratch `drv/` range-1 benches with the bond-wire model.
+
+### Stimulus buffer distorted the clock duty
+- **What / cause:** a buf_1 -> buf_4 source buffer made clk 8.1 ps short at the pin at tt (14.8 ps
+  at ss), because buf_4's output rise and fall delays differ; that error would have landed in dt.
+- **Fix:** inv_1 -> buf_2 -> inv_2 (+0.6 ps at tt, at most +1.7 ps at ss and ff).
+- **Run:** scratch `logic/bufsweep.py`.
+
+### PSD tool: ascii raw file cut inside its last value
+- **What / cause:** an ascii raw file truncated inside its last number still parsed.
+- **Fix:** the data block must end with a line end; a test cuts a file that way and expects the error.
+- **Run:** `python3 -m pytest tests/test_raw.py`.
+
+### PSD tool: binary and ascii raw files disagreed by 0.0005 dB
+- **What / cause:** the resampling grid took ceil(Tb / 2 ps), which flipped between 500 and 501 points
+  on a 1e-15 difference in Tb between the two formats.
+- **Fix:** a rounding-safe ceiling; the two formats now agree.
+- **Run:** the end-to-end check on an ngspice pulse train (scratch `psdtool/e2e/`).
+
+### PSD tool: band windows hold neighbouring pulses at the top rates
+- **What:** at 1 Gpps the band windows (clk high time + 3 ns, 3.25 Tb) hold the next bits' pulses;
+  the (mean after a 1) - (mean after a 0) average keeps them weighted by the pattern's conditional
+  share of ones, and the band edges of a known monocycle move 60-260 MHz with PRBS5 (20-60 MHz with
+  PRBS7). The lines are not affected.
+- **Cause:** the plan's band estimator assumes windows whose neighbours average out.
+- **Fix:** the tool now solves for the isolated pulse by least squares on the known bit sequence,
+  with a periodic term for what every bit period shares, and refuses the result when its transform
+  at n/Tb disagrees with the lines by more than 0.5 dB or the fit is ill-posed.
+  `test_band_monocycle_1gpps_prbs5` passes as an ordinary test. Two cases of
+  `test_band_monocycle` stay listed misses: with PRBS5 and a data-independent blip the line check
+  refuses the pulse, and the alternating pattern leaves the fit ill-posed.
+- **Run:** `python3 -m pytest tests/test_psd.py` (111 passed, 2 expected failures).
+
+### func deck without the macro: the output was flat and the floor caught it
+- **What:** the first func run printed bit_errors = 64 with floor_psd = -999: out was 0 V throughout.
+- **Cause:** the shared bench file held the sources, buffers and load but not the macro's instance.
+- **Fix:** `xdut ... hatpulse` in bench/common.inc. The floor (every 1 an error when the mean
+  after-discharge pulse is below -56 dBm/MHz) is what turned the silent output into errors.
+- **Run:** `signoff sim signoff/hatpulse.toml func --corner tt` (scratch copy of the tree).
+
+### PSD step bound
+- **What:** with ngspice's error control alone (median step 6-8 ps in the ringing) psd_peak read
+  0.13 dB higher at tt, range 0, than with a 5 ps bound.
+- **Fix:** psd keeps the 5 ps bound where it pays (about 1.7 times the run time); mc and func, which
+  need no absolute spectrum, run on the error control alone.
+- **Run:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0` with `tran 5p ... 0 5p`
+  and with `tran 50p` / `tran 500p` (7.5 and 7.0 min against about 12 min).
+
+### PSD step control
+- **What:** the range-1 psd runs, about 25 min wall each at the 5 ps bound, were the long pole of the
+  sign-off (the whole run cost 17089 s of CPU on the earlier circuit).
+- **Study (one rate a run, tt, scratch `acc` decks on the earlier circuit):** against a 2 ps bound,
+  the 5 ps bound read psd_peak 0.11 dB (1 Gpps), 0.16 dB (500 Mpps) and 0.14 dB (100 Mpps) high.
+  Error control with trtol = 1 and a 20 or 50 ps bound came within 0.03 to 0.12 dB of the 2 ps run.
+  It was slower than the 5 ps bound at 1 Gpps (197 against 134 s) and 500 Mpps (280 against
+  222 s), and faster at 100 Mpps (128 s with a 50 ps bound against 213 s), where the output is still
+  for most of each bit. trtol = 0.3 gained nothing over trtol = 1 for its cost.
+- **Fix:** range 1 at 250 Mpps and below runs on the error control with trtol = 1 and a 50 ps bound.
+  Range 0 and range 1's 500 Mpps keep the 5 ps bound, because range 0 read up to 0.13 dB away on
+  the error control (below).
+- **Check against the 5 ps bound (schematic, tt):** range 1 psd_peak moved by -0.009 (50 Mpps),
+  -0.001 (100 Mpps) and +0.095 dB (250 Mpps), within the 0.1 dB asked, and the run took 738 s of CPU
+  (758 s wall) against about 1480 s wall for the same run at the 5 ps bound in the whole sign-off.
+  The same control in range 0 moved 100 and 200 Mpps by +0.08 and +0.13 dB (with a 20 ps bound too),
+  so range 0 stays at 5 ps.
+- **Runs:** scratch `signoff sim` of the psd deck with the new control at tt, both ranges
+  (scratch run folders psdS_r0, psdS_r1 and psdS20_r0), against the psd folders tt_rng_0 and tt_rng_1 of
+  `signoff run signoff/hatpulse.toml`.
+
+### Transients stopped with 'timestep too small'
+- **What:** whole-circuit and logic transients stopped with ngspice's "timestep too small" under its
+  default trapezoidal integration.
+- **Cause:** not traced further; the stop came on fast standard-cell edges.
+- **Fix:** `[spice] options = "method=gear reltol=1e-4"` in signoff/hatpulse.toml, for every bench.
+- **Run:** scratch logic benches (hp_logic with its kit cells) while building the first cut.
+
+### Range-0 spread 3.04 dB at tt, over the 3 dB row
+- **What:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0` (first circuit): psd_peak
+  -51.45 (100 Mpps), -49.78 (200), -48.41 (500), -50.07 dBm/MHz (1 Gpps); spread 3.035 dB.
+- **Cause (not yet found):** the line level goes as (Vc/Tb)^2 times the conversion from the vs step
+  to the output. The tau bench's Vc (448 mV at 100 Mpps, 43 mV at 1 Gpps, both with the window lost
+  at 1 Gpps and the saturation at 100 Mpps in them) puts 100 Mpps 0.3 dB above 1 Gpps, but the psd
+  run reads it 1.4 dB below: 1.7 dB is unexplained by Vc alone. First candidate, the base discharge
+  segment leaving its linear region at the large step: a scratch block run (hp_dis, hp_bank range 0,
+  hp_shaper, 40 fF on vs, 50 ohm; vs preset by .ic; ideal 46 ps ramps on g up and gb down; the
+  output of a run with vs preset to 0 subtracted) gives a peak |G|^2 / Vc^2 only 0.65 dB lower at
+  450 mV than at 45 mV (0.09 dB at 100 mV, 0.25 dB at 200 mV), so the device's non-linearity
+  explains about 0.65 of the 1.7 dB. The same run shows that the gate edges alone (vs preset to 0)
+  make an output 3.3 times that of the 45 mV step at 5.4 GHz, nearly in phase with it: with these
+  ideal ramps the dummies do not cancel the turn-on charge (vs rises 22 mV). In the macro the
+  driver's own gb edges are timed to g's, and the driver block bench (scratch `drvb.py`) saw only
+  ~2 mV on vs around the discharge at tt; how much turn-on feedthrough is left in the top-rate
+  pulses of the whole circuit is not yet measured and is the second candidate.
+- **Fix:** the leaner charge path ("Range 0 at the slow corners" below): a wider base segment
+  (90 um) for the large step, a smaller bank with a longer R_seg. The whole sign-off then read
+  2.50 dB at tt and at most 2.56 dB (ss_hot). The discharge-edge term is still not measured on its
+  own (pending ``discharge_edge_term``).
+- **Run:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0`; scratch `conv/conv2.py`,
+  `conv/conv3.py` (block run above).
+
+### function missed at the slow corners
+- **What:** the whole sign-off run's func bench: 16 bit errors at ss_cold (range 0, 1 Gpps) and 32 at
+  ss_hot (range 0, 100 Mpps and 1 Gpps); 0 at tt, ff_cold and ff_hot.
+- **Cause:** at ss_hot, 100 Mpps, the level itself is below the floor: psd reads -56.56 dBm/MHz (the
+  func measure -56.77), from the lower Vc (tau_ratio 2.55, Vc 336 mV) and the conversion loss at the
+  large step (range-0 spread note above). At 1 Gpps the two measures disagree: psd reads -54.05
+  (ss_cold) and -54.74 dBm/MHz (ss_hot), the func measure -59.28 and -59.79. The func measure
+  integrates each bit from the discharge's clk fall to the next clk rise (750 ps at 1 Gpps, as the
+  plan defines it, F6), while the driver's delay from a to g is ~460-470 ps at ss_hot (block bench,
+  scratch `drvb.py`) on top of hp_logic's: the pulse starts about 0.5 ns after clk falls and its
+  ring is cut. The delay comes from the driver's small first two stages (a 0.37 um NMOS stack
+  driving ~6 um of gate), chosen for its energy.
+- **Fix:** two parts. The func measure now places each window on the measured latency of the
+  averaged pulse, so a late but whole pulse counts (tests in tests/test_func.py). The level at ss was
+  raised by the leaner charge path ("Range 0 at the slow corners" below), since no faster driver
+  fitted the energy row. function is then met at every corner.
+- **Run:** `signoff run signoff/hatpulse.toml` (whole sign-off), func and psd folders.
+
+### Band lower edge 3.04 GHz at ss, range 0, 1 Gpps
+- **What:** band_low_edge 3.038 (ss_cold) and 3.044 GHz (ss_hot) at 1 Gpps; the -10 dB band there reads
+  6.4 GHz wide against 4.6 GHz at the lower rates of the same run, and every other rate's lower edge
+  is 3.35 GHz or higher.
+- **Cause:** not yet separated. Two candidates: the band estimator's windows hold the neighbouring
+  pulses at 1 Gpps (the listed test miss), and at ss the kick and the charge ramp (dt_ps 105-123,
+  kick 12 % of Vc) weigh more against the smaller main step (Vc 21-25 mV).
+- **Fix:** the PSD tool now recovers the isolated pulse by least squares on the known bits (a pulse
+  longer than Tb allowed) and refuses a result whose transform disagrees with the lines by more
+  than 0.5 dB, so the band no longer holds the neighbouring pulses. With the leaner charge path the
+  lower edge reads 3.14 GHz at worst (ss_cold, range 0, 1 Gpps), met.
+- **Run:** `signoff run signoff/hatpulse.toml`, psd folders ss_cold_rng_0 and ss_hot_rng_0.
+
+### Range 0 at the slow corners: three driver attempts, then a leaner charge path
+- **What:** with the present driver the slow corners lose the 1 Gpps charge window. At ss_hot the
+  pulse widths along the chain (single 1 bit at 1 Gpps, scratch `dt` deck, 50 % points) are clk
+  248 ps, gclk 205, rz_n 232, g (low) 210, and g falls in 193 ps (90-10 %), so the discharge device
+  is still conducting through most of the window: dt_ps reads 123 at ss_hot against 57 at tt. The
+  range-0 spread is 3.4 dB there and the 100 Mpps level -56.56 dBm/MHz. The drawn core makes it
+  worse (next note).
+- **Cause:** the window passes as a 250 ps pulse through five gates (lgcp_1, the output inverter of
+  hp_logic, the driver's three small stages) whose rise and fall times are 100 to 200 ps at ss, and
+  the same g edge both opens the switch and turns the discharge device off. Every gate that is slow
+  on one edge narrows or stretches the window, and by a different amount at each corner.
+- **Attempt 1, a fast balanced chain** (scratch `x_v4`): every stage sized for a fan-out of about
+  three with balanced edges, gb from a transmission-gate phase splitter after the first stage, and
+  the switch gates on their own node gs = NAND(g3, g3 through an RC) so that the window no longer
+  waits for g to fall. At tt and ff the window came through (a to g 202/179 ps at tt), but at
+  ss_hot the window still collapsed in the third stage (g3 high for 109 ps, g not below 0.26 V), and
+  the node capacitances put the driver at about 1.07 pJ a pulse (hand estimate, not simulated),
+  against 0.80 pJ today. Abandoned.
+- **Attempt 2, discharge device off one cycle early** (scratch `x_v6`): a latch
+  (sg13g2_dllrq_1, transparent while clk is low) holds the bit from the clk fall before its window
+  to the clk fall that ends it, so hp_dis is turned off slowly about 0.75 Tb ahead of the window,
+  and only the switch gate gs carries the 250 ps window (its falling edge delayed by an rppd-cmim
+  RC). The window then survives every corner. On the single-bit level bench (scratch `lvl`: one
+  isolated pulse per rate through the line formula at p = 0.5; it reads 0.1 to 0.45 dB above the psd
+  bench at tt) range 0 spread 2.20 dB at tt, 1.99 at ss_cold, 2.16 at ss_hot, 2.29 at ff_cold but
+  4.47 at ff_hot, with levels from -56.74 to -44.57 dBm/MHz. The switch closed 50 to 230 ps before
+  the discharge, so the end of the charge ramp and the discharge step fell at a different spacing at
+  each corner, which moved the 1 Gpps level by several dB.
+- **Attempt 3, early off with a synchronous close** (scratch `x_v9`, `x_v9wa`): g3 = NOR(not q,
+  discharge interval) drives both g and, through gs = NAND(g3, sharpened RC), the switch, so the
+  switch opens exactly as the discharge starts; gb is g3 through a transmission gate; the base
+  discharge segment widened to 112 um. Level bench, range 0: spread 2.29 (ff_cold), 2.66 (tt), 2.80
+  dB (ss_hot), levels -53.82 (ss_hot, 100 Mpps) to -44.21 dBm/MHz (ff_cold, 500 Mpps), inside both
+  margins. But the scratch energy bench read 1.53 pJ a pulse (logic 0.35 with the larger rz_n buffer
+  and the latch, driver 0.97, charge 0.21) against the 1.2 pJ row, leaner sizings (`x_v11`,
+  `x_v12`, `x_v13`) lost the window end or the dummy timing again, and range 1 (its own front end,
+  held still in range 0) did not converge (levels -57 to -64 dBm/MHz at ss).
+- **Attempt 4, kept: the driver as it was, the charge path made leaner.** The three attempts
+  showed that the driver cannot be made faster at ss within the energy row, so the level at ss was
+  raised on the charge and discharge side instead. The bank went from 4 + 4 to 3 + 3 units (the
+  charge energy goes as C_vs and the level does not), R_seg,0 from about 1.25 to 1.48 kohm and
+  R_seg,1 from about 1.49 to 1.75 kohm, so that tau_p stays near 5 ns. The base discharge segment went from 80 to
+  90 um (lower R_on at the large 100 Mpps step, where the device leaves its linear region), the
+  range-1 segment from 256 to 324 um, and the range-1 switch moved from g to gx, so range 0 no longer
+  drives its gate. The wide devices were regrouped into fewer, wider fingers for the layout.
+- **Result (whole sign-off run, schematic):** function is met at every corner. Range 0 psd_peak
+  reads -54.77 dBm/MHz at worst (ss_hot, 100 Mpps) against -56.56 before, and the range-0 spread is
+  2.33 (ss_cold), 2.56 (ss_hot) and 2.50 dB (tt) against 3.15, 3.40 and 3.04. The supply energy is
+  given in the records. The margins that the layout needs are not all there yet (the 100 Mpps level
+  at ss_hot sits 1.23 dB above the floor, the spread at ss_hot 0.44 dB under its row), and they
+  stand in signoff/pending.
+- **Runs:** scratch `signoff sim` of the `dt`, `lvl` and energy decks at the five corners on copies
+  of ip/ (`x_v4`, `x_v6`, `x_v9`, `x_v9wa`, `x_v11` to `x_v13`, `x_cur2`), then
+  `signoff run signoff/hatpulse.toml`.
+
+### No pulse at ss on the extracted core
+- **What:** the first drawn core passed DRC and LVS, but its core bench gave no pulse at ss_cold
+  and ss_hot (the measures found no g edge), while tt and the fast corners read 84 to 111 ps.
+- **Cause:** the script placed the driver's devices in rows and joined every net through Metal3
+  tracks in the channels and Metal4 trunks at the side of the core. A net with pins in several rows
+  got long tracks and a long trunk. The first stage's output g1, driven by a 0.37 um NMOS stack,
+  carried 34 fF of wiring against about 8 fF of gates, and x3, f2 and x2 carried 20 to 38 fF, so
+  the 250 ps window did not survive the slow corners.
+- **Fix:** each driver tree is now one pair of rows with a column a stage (PMOS over NMOS), the main
+  path left to right and the gb branch to the left. Tracks of nets that do not overlap share a
+  Metal3 track, and only the supplies and ports go to the side trunks, while g, gx, gb and gxb climb
+  on Metal4 jumpers beside their pins. Extracted wiring fell to 10 fF on g1, 6 on g2, 14 on g3, 28 on
+  x3, 36 on g and 76 on gx, and the core shrank from 101 x 356 to 86 x 342 um.
+- **Run:** `make gds && signoff run signoff/hp_core.toml` (extracted core): t_dis_ps 66 (tt),
+  103 (ss_cold), 115 (ss_hot), 44 (ff_cold) and 55 (ff_hot), against the 160 ps row.
+
+### Devices over 20 um from a tap in the drawn core
+- **What:** a distance check added to the layout script (every MOS and rppd body against its
+  nearest tap of the right kind) found the decap xdrv.xcf, the damping decap xdrv.xcd and its
+  resistor xdrv.xrd about 40 um from a tap, and the hp_dis dummy xdis.xdb 20.25 um. DRC passed.
+- **Cause:** the decap fingers are about 40 um long and each row's taps were 1 x 1 um at the bottom
+  of the row. hp_dis, about 64 um wide, had substrate taps only at the ends of its row.
+- **Fix:** the decap rows take ptap1 columns as tall as their longest finger, and a ptap1 strip
+  runs the full width of hp_dis, tied to the VSS trunk. The script now stops when any device is over
+  20 um from a tap. The largest distance is 14.0 um (xdrv.xfn3bx).
+- **Run:** `make gds`, then `signoff run signoff/hp_core.toml` (SIGNOFF PASS, 382 extracted
+  devices, 86.1 x 343.3 um).
+
+### Charge window stretched on the extracted core
+- **What:** with hp_core as the leaf of the macro's benches (scratch configuration, the extracted
+  core in the whole circuit, tt), the energy bench read 1.325 pJ a pulse against the 1.2 pJ row
+  (logic 0.180, driver 0.859, charge 0.285, against 0.155, 0.809 and 0.193 on the schematic). The
+  tau bench read vc_hi 58.8 mV at 1 Gpps against 41.6 mV and dt_ps -81 in range 0. In range 1, gx
+  rose about 70 ps ahead of g, so the range-1 segment started the discharge before g reached 10 %
+  and the tau fit (which reads Vc at g's rise) gave a meaningless 27.8 ns. func at tt had no bit
+  errors.
+- **Cause:** the window is stretched in the driver's first stage. On the core bench at tt
+  (`scratch/coredbg.sp`, one 250 ps window on a) the schematic has g1 high for 340 ps, g2 low 370,
+  g3 high 318 and g low 249 ps: the 0.37 um NMOS stack of stage 1 pulls g1 down late, and stages 3
+  and 4 take the stretch back. With the drawn wiring (10 fF more on g1, 6 on g2, 14 on g3) the
+  same nodes read 419, 477, 435 and 367 ps, so g stays low 118 ps longer and Vc at 1 Gpps rises from
+  46 to 74 mV. A window set by the slowest edge of the smallest device also follows its mismatch,
+  which fits the top_rate_vc_mismatch miss (0.073 sigma/mean on the schematic).
+- **Trial:** stage 1's NMOS stacks three times wider (1.1 um, and 2.2 um in the gx twin) made the
+  schematic and the extraction agree on the core bench (Vc 29.3 and 30.5 mV at tt), but the window
+  then closes too far: in the whole circuit the top-rate Vc fell to 10 to 17 mV and 5 of 30
+  mismatch samples lost the pulse (tautop at tt, scratch copy `drv_n1x3`).
+- **Fix:** open. The window must come through stages whose edges are fast on both sides, with the
+  wanted dt set by g's slow fall alone, and the driver rebalanced at every corner with the extraction
+  in the loop. Until then the macro's rows are judged on the schematic and ``extracted_core`` stays
+  pending.
+- **Runs:** `signoff sim` of tau, energy and func at tt on a scratch configuration with hp_core as
+  the extracted leaf; `signoff sim` of the core bench at tt with and without `--schematic`.
+
