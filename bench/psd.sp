@@ -19,9 +19,9 @@ vesel en_s en_i 0
 .csparam vnom={vdd}
 .save v(out) v(clk) v(data) v(en) v(VDD)
 .control
-* Step control. Range 0 and range 1's 500 Mpps: a 5 ps bound on the step. Range 1 at 250 Mpps and
-* below: ngspice's error control with trtol = 1 and a 50 ps bound, which halves the range-1 run and
-* reads psd_peak within 0.1 dB of the 5 ps bound there (doc/design-notes.md, "PSD step control")
+* Step control. A 5 ps bound on the step, except in range 1 at 100 and 50 Mpps, where the output is
+* still for most of each bit: there ngspice's error control with trtol = 1 and a 50 ps bound reads
+* psd_peak within 0.03 dB of the 5 ps bound at every corner (doc/design-notes.md, "PSD step control")
 if r1sel < 0.5
   alterparam tb=1n
   alterparam pat=8
@@ -54,12 +54,12 @@ else
   meas tran vddmin_top min v(VDD) from=$&tlead4 to=$&tstop4
   let droop_pct = (vnom - vddmin_top) / vnom * 100
   print droop_pct
-  option trtol=1
   alterparam tb=4n
   alterparam pat=3
   reset
-  tran 5p $&tstop3 0 50p
+  tran 5p $&tstop3 0 5p
   write psd_0250.raw v(out) v(clk) v(data) v(en)
+  option trtol=1
   alterparam tb=10n
   alterparam pat=0
   reset

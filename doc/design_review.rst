@@ -191,7 +191,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest-rate pulse. It is included in the 2.5 dB spread budget and in the model.
      - Block run at each corner that starts from vs at 0 V and uses the driver's own edges,
        psd_spread at all corners.
-     - Open. The block run is not built (pending ``discharge_edge_term``). psd_spread is met at
+     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): the edge
+       term is 0.12 to 0.24 of the 1 Gpps pulse on the schematic and 0.39 to 0.49 on the
+       extracted core, against 0.1 (pending ``hp_core:spec:edge_term``). psd_spread is met at
        every corner on the schematic, at most 2.56 dB (ss_hot, range 0), 0.06 dB over the 2.5 dB
        margin (pending ``margin_spread``).
    * - R4
@@ -208,8 +210,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Partly met. The windows follow the measured latency (func prints latency_ps, 217 ps at tt
        and up to 357 ps at ss_cold), with the tests ``test_late_but_whole``,
        ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``, and function is met at
-       every corner on the schematic. The a to g delay is not yet measured on this driver
-       (pending ``driver_delay``).
+       every corner on the schematic. The a to g delay is measured by the driver bench
+       (bench/drv.sp): 464 / 488 ps (start / end) at ss_cold on the schematic and 566 / 703 ps
+       on the extracted core, against 300 ps (pending ``hp_core:spec:driver_delay_*``).
    * - R5
      - Above about 300 Mpps the band windows hold the neighbouring pulses, so a known monocycle's
        edges move 60 to 260 MHz at 1 Gpps with PRBS5, and a pulse arriving over 3 ns after the
@@ -247,9 +250,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        stay within 120 CPU-minutes.
      - A timed psd run of range 1 on the extracted core, psd_peak compared with the 5 ps
        bound (within 0.1 dB), CPU-minutes of the sign-off run recorded.
-     - Partly met. The core extracts to 382 devices. Range 1 runs on the error control below
-       500 Mpps (within 0.1 dB of the 5 ps bound at tt), and the lead-in lasts at least 8 ns at
-       every rate. The whole sign-off summed 17081 s of run time on the schematic, over 120
+     - Partly met. The core extracts to 382 devices. Range 1 runs on the error control at 100
+       and 50 Mpps (within 0.03 dB of the 5 ps bound at every corner; 250 Mpps read up to 0.26 dB
+       away and keeps the bound), and the lead-in lasts at least 8 ns at every rate. The whole sign-off summed 17081 s of run time on the schematic, over 120
        CPU-minutes (pending ``ci_cpu_time``).
    * - R8
      - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
@@ -278,7 +281,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - The discharge-edge term is measured at each corner by the block run of R3, kept under a
        tenth of the highest-rate pulse and carried into the spread budget and the model.
      - The R3 block run at each corner, model_agreement.
-     - Open, as R3. The model is not built.
+     - Open, as R3: the term is measured at each corner and is over a tenth. The model is not
+       built.
    * - V3
      - Once every bench runs the extracted hp_core, a patch to ``ip/hp_sw.spice`` changes nothing,
        so the tau_ratio fault is caught nowhere, the gate fault leaves function_tt passing, and a
@@ -311,7 +315,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        no shortening of the gb chain (R2).
      - g to gb skew on the driver block bench at ss_hot and ff_cold, tau bench kick_pct at every
        corner.
-     - Open (pending ``gate_skew_print``).
+     - Partly met. The driver bench prints the g to gb skew at every corner: -13.5 to +12.5 ps on
+       the schematic, but gb lags g by 49 to 184 ps on the extracted core. The phase splitter is
+       not built (pending ``gate_skew_print``, ``budget_gate_skew``).
 
 A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
 row at the five corners, schematic), from ``signoff run signoff/hp_core.toml`` for the drawn core,

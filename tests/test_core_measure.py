@@ -7,20 +7,13 @@ discharges vs from 50 mV through R into C, so t_dis = ln(10) R C from g's 50 % c
 
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from bench_control import control_block, run_deck
 from conftest import MAIN
 
 BENCH = f"{MAIN}/bench/core.sp"
-
-
-def control_block():
-    text = open(BENCH).read()
-    start, end = text.index(".control"), text.index(".endc") + len(".endc")
-    return text[start:end]
 
 
 def stand_in(ohms, farads, g_wave, switch=True):
@@ -35,25 +28,15 @@ vg g 0 pwl({g_wave})
 xdut vs drive
 c1 vs 0 {farads} ic=0.05
 .csparam vnom=1.2
-{control_block()}
+{control_block(BENCH)}
 .end
 """
 
 
 def run(tmp_path, deck):
-    assert shutil.which("ngspice"), "ngspice not found: this check cannot run"
-    path = tmp_path / "core_measure.sp"
     deck, count = re.subn(r"^(tran .*)$", r"\1 uic", deck, flags=re.M)
     assert count == 1, "the bench must hold exactly one tran line"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(t_dis_ps|vc_mv)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_deck(tmp_path, deck, ("t_dis_ps", "vc_mv"))
 
 
 RISE = "0 0 1n 0 1.04n 1.2"

@@ -11,9 +11,10 @@ Microwatt IR-UWB CMOS Pulse Generator with Adaptive PSD Control Using a Limited 
 Technique", IEEE TCAS-II 62(8), 2015, Sec. II). A static pin selects range 0 (100 Mpps to 1 Gpps)
 or range 1 (50 to 500 Mpps, more storage capacitance and a narrower charging segment).
 
-The circuit is hand-written SPICE on the kit's devices, one block a file in `ip/`; nothing is drawn
-yet. Every figure below comes from the **schematic** (ngspice, kit models, junction areas from the
-kit, estimated wire loads, the shaper's coil as a lumped L with Q = 10).
+The circuit is hand-written SPICE on the kit's devices, one block a file in `ip/`. The core
+(driver, charging switches, bank and discharge device) is drawn by a script from the kit's PCells
+and passes DRC and LVS, but the macro's rows are still judged on the schematic (ngspice, kit models,
+junction areas from the kit, estimated wire loads, the shaper's coil as a lumped L with Q = 10).
 
 ## Block diagram
 
@@ -50,8 +51,8 @@ rows do not yet run on the extracted core. The drawn core passes its own sign-of
 (below). Corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives),
 and ff_cold and ff_hot (1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1
 at 50, 100, 250 and 500 Mpps. The psd runs of this sign-off used the 5 ps step bound in both ranges.
-Range 1 now runs on ngspice's error control below 500 Mpps, which reads within 0.1 dB of it at tt
-(doc/design-notes.md, "PSD step control").
+Range 1 now runs on ngspice's error control at 100 and 50 Mpps, which reads within 0.03 dB of it at
+every corner (doc/design-notes.md, "PSD step control").
 
 | row | limit | schematic, tt | schematic, worst corner | extracted core | status |
 |---|---|---|---|---|---|
@@ -84,10 +85,14 @@ lost at the top rate) 59 / 45 at tt (range 0 / 1), 44 to 123 over the corners in
 (feedthrough at the top rate) 6.0 / 1.6 % at tt, up to 11.6 % at ss_cold in range 0; VDD droop at
 the top rate 0.80 / 1.80 % at tt, up to 2.10 % (ff_cold, range 1).
 
-The drawn core (doc/hp_core_layout.png, 86.1 x 343.3 um, 382 extracted devices) passes
-`signoff run signoff/hp_core.toml`: DRC clean, LVS matched, and the core bench on the extraction
-reads t_dis_ps 66 (tt) and at most 115 (ss_hot) against its 160 ps row. The planted layout fault
-(the discharge source strap left open) fails LVS. The design failures behind each miss and the
+The drawn core (doc/hp_core_layout.png, 86.1 x 343.3 um, 382 extracted devices) has its own
+sign-off, `signoff run signoff/hp_core.toml`, on its extraction. DRC is clean, LVS matches, and the
+core bench reads t_dis_ps 66 (tt) and at most 115 (ss_hot) against its 160 ps row. The driver
+bench misses its delay rows at the slow corners (a to g 566 / 703 ps at ss_cold, start / end,
+against 300 ps), and on the extraction gb lags g by 49 to 184 ps, so the output that the driver's
+edges make alone is 0.39 to 0.49 of the 1 Gpps pulse against its 0.1 row. Those rows stand in
+signoff/pending.
+The planted layout fault (the discharge source strap left open) fails LVS. The design failures behind each miss and the
 budgets that do not hold are in doc/design-notes.md, and the review table is doc/design_review.rst.
 
 ## Commands
@@ -110,7 +115,8 @@ corners (signoff/sweeps/crossings.toml), once and outside CI.
 ## Layout of the repository
 
 - `ip/` the circuit, one block a file; `bench/` the ngspice benches (func, psd, tau, tautop, energy,
-  mc, the shaper block bench and the core bench) and their stimulus;
+  mc, the shaper block bench, and the core, driver and edge benches of the drawn core) and their
+  stimulus;
 - `layout/` the script that draws hp_core from the kit's PCells, and the one that draws its picture;
 - `hatpulse/` the PSD tool (ngspice raw reader, OOK line PSD and band of the averaged pulse) and the
   func bench's measure; `tests/` their tests, `tests/cases/` the inputs the project writes;

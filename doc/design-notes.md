@@ -2,8 +2,8 @@
 
 How each block and bench works and why it is sized as it is, then each design failure met while
 building the macro: what failed, its cause, its fix, and the run that showed it. Figures are from
-the schematic (ngspice, kit models, estimated wire loads) unless a line says otherwise; no block is
-drawn yet, so no figure here comes from an extracted layout. Runs named
+the schematic (ngspice, kit models, estimated wire loads) unless a line says "extracted", in which
+case they come from the drawn core (hp_core) extracted with capacitance only. Runs named
 `signoff sim signoff/hatpulse.toml BENCH --corner C` are the project's benches run one at a time;
 "scratch" runs are exploratory decks that are not part of the repository.
 
@@ -243,8 +243,9 @@ its own raw file, psd_<rate>.raw. The post step (python3 -m hatpulse.psd) prints
 (bw10_ghz, f_lo_ghz, f_hi_ghz) and rej_2g_db for every rate, then spread_db over the four. The deck
 itself prints droop_pct, the VDD droop at the macro pin at the range's top rate, taken as the
 minimum of v(VDD) after the lead-in against {vdd}. The step is bounded at 5 ps, about 33 points a
-period of the ~6 GHz ringing, except in range 1 at 250 Mpps and below, where ngspice's error control
-(trtol = 1, 50 ps bound) halves the run ("PSD step control" below has the runs).
+period of the ~6 GHz ringing, except in range 1 at 100 and 50 Mpps, where ngspice's error control
+(trtol = 1, 50 ps bound) takes far fewer steps between the pulses ("PSD step control" below has the
+runs).
 
 ### mc bench
 
@@ -308,6 +309,23 @@ window (Tb/4 at 1 Gpps). When it rises, g rises and hp_dis empties the bank into
 (vc_mv). The extraction is capacitance only, so the figure follows R_on, C_vs with the wiring on it,
 and the edge that the driver gives g through its own wiring.
 
+### drv bench
+
+bench/drv.sp drives the core alone as the core bench does (one 250 ps window on a, 1 Gpps, range 0)
+and reads the driver's timing at 50 % of VDD. a_to_g_fall_ps and a_to_g_rise_ps are the delays from
+a to g at the start and the end of the charge window, and g_low_ps is the window at g.
+skew_start_ps is gb's rise less g's fall, and skew_end_ps gb's fall less g's rise, so a positive skew
+means gb is late. The rows on the two delays (300 ps at the slow corners) are in
+signoff/hp_core.toml, and the skews are printed at every corner.
+
+### edge bench
+
+bench/edge.sp runs the core bench's window twice on the core alone. The first run charges the bank
+as usual and reads the peak output of the 1 Gpps pulse (pulse_mv). The second holds the charging
+path's supply VDDA at 0 V, so vs takes no charge and the output comes from the driver's edges alone
+(edge_mv). The peaks are taken over the window and the 2 ns after it. edge_ratio, their quotient, is
+the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a tenth.
+
 ## Records
 
 - **Range-1 psd run at tt, timed (F7).** `signoff sim signoff/hatpulse.toml psd --corner tt`,
@@ -370,6 +388,22 @@ and the edge that the driver gives g through its own wiring.
   CPU** (2004 s wall) against 738 s for the same run on the schematic, so the extraction costs
   about 2.7 times the run time. func at tt took 999 s on the extracted core. The run read psd_peak
   -51.32 to -45.58 dBm/MHz and a spread of 5.74 dB, from the stretched window of the next note.
+
+- **Drawn core, own sign-off (extracted).** `make gds && signoff run signoff/hp_core.toml -j 2`: DRC
+  clean, LVS matched (64 devices, 7 ports), 382 extracted devices, 86.1 x 343.3 um. core_discharge
+  is met at every corner (t_dis_ps 44 to 115). The driver delay rows are missed at ss_cold and
+  ss_hot (pending), so the run ends SIGNOFF OPEN. The planted layout fault fails LVS. The run took
+  159 s of CPU (91 s wall) before the driver bench was added, and the spec rows 140 s wall after.
+
+- **CI wall time, corners closed on the schematic.** `.ci/run` on a clean clone of this circuit, with
+  an empty HOME: **2488 s wall** (41.5 min), over the 30 min aim (listed as `ci_wall_time`). pytest:
+  111 passed, 2 expected failures. `signoff run signoff/hatpulse.toml` ended SIGNOFF OPEN (2388 s
+  for the rows, eight runs at a time with two more simulations on the machine), and
+  `signoff run signoff/hp_core.toml` SIGNOFF PASS (its core bench only). The runs' times summed to
+  19200 s (psd 11344, mc 3403, func 1823, tau 1571, tautop 759, energy 300). The range-1 psd runs,
+  then on the error control below 500 Mpps, took 844 to 1218 s each against 1180 to 1507 s at the
+  5 ps bound in the previous whole run, under a heavier load ("PSD step control" for how far the
+  figures moved).
 
 ## Failures and their fixes
 
@@ -517,17 +551,21 @@ and the edge that the driver gives g through its own wiring.
   It was slower than the 5 ps bound at 1 Gpps (197 against 134 s) and 500 Mpps (280 against
   222 s), and faster at 100 Mpps (128 s with a 50 ps bound against 213 s), where the output is still
   for most of each bit. trtol = 0.3 gained nothing over trtol = 1 for its cost.
-- **Fix:** range 1 at 250 Mpps and below runs on the error control with trtol = 1 and a 50 ps bound.
-  Range 0 and range 1's 500 Mpps keep the 5 ps bound, because range 0 read up to 0.13 dB away on
-  the error control (below).
+- **Fix:** range 1 at 100 and 50 Mpps runs on the error control with trtol = 1 and a 50 ps bound.
+  Every other rate keeps the 5 ps bound, because range 0 read up to 0.13 dB away on the error
+  control at tt, and range 1's 250 Mpps up to 0.26 dB at ss (below).
 - **Check against the 5 ps bound (schematic, tt):** range 1 psd_peak moved by -0.009 (50 Mpps),
   -0.001 (100 Mpps) and +0.095 dB (250 Mpps), within the 0.1 dB asked, and the run took 738 s of CPU
   (758 s wall) against about 1480 s wall for the same run at the 5 ps bound in the whole sign-off.
   The same control in range 0 moved 100 and 200 Mpps by +0.08 and +0.13 dB (with a 20 ps bound too),
   so range 0 stays at 5 ps.
+- **Check at every corner:** the CI run on a clean clone (Records) ran range 1 on the error control
+  at 250 Mpps and below. Against the 5 ps bound of the whole sign-off run before it, 50 and
+  100 Mpps moved by at most 0.03 dB at every corner, but 250 Mpps moved by +0.26 (ss_cold), +0.23
+  (ss_hot) and -0.10 dB (ff_cold), so 250 Mpps went back to the 5 ps bound.
 - **Runs:** scratch `signoff sim` of the psd deck with the new control at tt, both ranges
-  (scratch run folders psdS_r0, psdS_r1 and psdS20_r0), against the psd folders tt_rng_0 and tt_rng_1 of
-  `signoff run signoff/hatpulse.toml`.
+  (scratch run folders psdS_r0, psdS_r1 and psdS20_r0), against the psd folders tt_rng_0 and
+  tt_rng_1 of `signoff run signoff/hatpulse.toml`; `.ci/run` for the other corners.
 
 ### Transients stopped with 'timestep too small'
 - **What:** whole-circuit and logic transients stopped with ngspice's "timestep too small" under its
@@ -628,14 +666,14 @@ and the edge that the driver gives g through its own wiring.
   and the latch, driver 0.97, charge 0.21) against the 1.2 pJ row, leaner sizings (`x_v11`,
   `x_v12`, `x_v13`) lost the window end or the dummy timing again, and range 1 (its own front end,
   held still in range 0) did not converge (levels -57 to -64 dBm/MHz at ss).
-- **Attempt 4, kept: the driver as it was, the charge path made leaner.** The three attempts
-  showed that the driver cannot be made faster at ss within the energy row, so the level at ss was
-  raised on the charge and discharge side instead. The bank went from 4 + 4 to 3 + 3 units (the
-  charge energy goes as C_vs and the level does not), R_seg,0 from about 1.25 to 1.48 kohm and
-  R_seg,1 from about 1.49 to 1.75 kohm, so that tau_p stays near 5 ns. The base discharge segment went from 80 to
+- **Attempt 4, kept: the driver as it was, the charge path made leaner.** The three attempts showed
+  that the driver cannot be made faster at ss within the energy row, so the level at ss was raised
+  on the charge and discharge side instead. The bank went from 4 + 4 to 3 + 3 units (the charge
+  energy goes as C_vs and the level does not), R_seg,0 from about 1.25 to 1.48 kohm and R_seg,1 from
+  about 1.49 to 1.75 kohm, so that tau_p stays near 5 ns. The base discharge segment went from 80 to
   90 um (lower R_on at the large 100 Mpps step, where the device leaves its linear region), the
-  range-1 segment from 256 to 324 um, and the range-1 switch moved from g to gx, so range 0 no longer
-  drives its gate. The wide devices were regrouped into fewer, wider fingers for the layout.
+  range-1 segment from 256 to 324 um, and the range-1 switch moved from g to gx, so range 0 no
+  longer drives its gate. The wide devices were regrouped into fewer, wider fingers for the layout.
 - **Result (whole sign-off run, schematic):** function is met at every corner. Range 0 psd_peak
   reads -54.77 dBm/MHz at worst (ss_hot, 100 Mpps) against -56.56 before, and the range-0 spread is
   2.33 (ss_cold), 2.56 (ss_hot) and 2.50 dB (tt) against 3.15, 3.40 and 3.04. The supply energy is
@@ -699,4 +737,47 @@ and the edge that the driver gives g through its own wiring.
   pending.
 - **Runs:** `signoff sim` of tau, energy and func at tt on a scratch configuration with hp_core as
   the extracted leaf; `signoff sim` of the core bench at tt with and without `--schematic`.
+
+### g to gb skew on the extracted core
+- **What:** the drv bench on the extracted core read gb 112 ps late at the window's start and 71 ps
+  late at its end at tt, and up to 184 ps at ss_cold, against -13.5 to +12.5 ps on the schematic and
+  the 5 ps budget. The delays from a to g also grew, from 305 / 301 ps (start / end) to 344 / 455 ps
+  at tt and to 566 / 703 ps at ss_cold, against the 300 ps rows at the slow corners.
+- **Cause:** gb branches off g1 through three small stages (f2 has 1.6 um of gate), and the drawn
+  wiring on f2, f3, f4 and gb (7, 7, 6 and 23 fF) is large against their gate loads. The g path's
+  own stretch is in the previous note. With gb this late, the dummies take up the channel charge
+  long after g has moved, so the feedthrough cancellation fails on the extracted core.
+- **Fix:** open, with the driver's rebalance: one phase splitter matched in delay for gb and gxb,
+  with tapers equal to g's and gx's, and first stages large enough that the drawn wiring is a small
+  part of each node.
+- **Run:** `signoff sim signoff/hp_core.toml drv --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with
+  and without `--schematic`.
+
+  | corner | a to g, start / end (ps), schematic | extracted | skew start / end (ps), schematic | extracted |
+  |---|---|---|---|---|
+  | tt | 305 / 301 | 344 / 455 | -6.7 / +1.4 | +112 / +71 |
+  | ss_cold | 464 / 488 | 566 / 703 | -1.3 / +10.3 | +184 / +113 |
+  | ss_hot | 467 / 469 | 558 / 670 | -3.6 / +12.5 | +182 / +112 |
+  | ff_cold | 210 / 204 | 230 / 298 | -9.5 / -0.6 | +64 / +49 |
+  | ff_hot | 229 / 217 | 251 / 318 | -13.5 / +1.6 | +67 / +54 |
+
+### Discharge-edge term over a tenth of the top-rate pulse
+- **What:** the edge bench read an edge-only output of 0.12 (ss_cold) to 0.24 (ff_cold) of the
+  1 Gpps pulse's peak on the schematic, and 0.39 to 0.49 on the extracted core, against 0.1.
+- **Cause:** on the schematic, the dummies cancel the channel charge of hp_dis's turn-off but not
+  all of the turn-on and the switch's gate charge, and at 1 Gpps the pulse itself is small (Vc
+  about 40 mV). On the extracted core gb lags g by 49 to 184 ps (previous note), so the cancellation
+  is mostly lost.
+- **Fix:** open, with the driver's rebalance and the phase splitter. The term enters the model and
+  the spread budget once measured at every corner on the extraction.
+- **Run:** `signoff sim signoff/hp_core.toml edge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with
+  and without `--schematic`.
+
+  | corner | pulse_mv, schematic | edge_ratio, schematic | pulse_mv, extracted | edge_ratio, extracted |
+  |---|---|---|---|---|
+  | tt | 9.4 | 0.21 | 15.1 | 0.45 |
+  | ss_cold | 8.4 | 0.12 | 10.9 | 0.46 |
+  | ss_hot | 6.7 | 0.15 | 8.7 | 0.49 |
+  | ff_cold | 14.5 | 0.24 | 20.8 | 0.39 |
+  | ff_hot | 12.6 | 0.16 | 18.7 | 0.43 |
 
