@@ -781,3 +781,25 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   | ff_cold | 14.5 | 0.24 | 20.8 | 0.39 |
   | ff_hot | 12.6 | 0.16 | 18.7 | 0.43 |
 
+### Driver rebalance for the drawn core, first trial (not adopted)
+- **What:** the window of the present driver is held by the slow fall of g1 (a 0.37 um NMOS stack),
+  so the drawn core stretches it ("Charge window stretched on the extracted core").
+- **Trial:** every stage before g given edges of 35 to 140 ps at tt, with the window stretched by
+  wide, skewed stages instead. Stage 1's stacks became 1.8 um (3.0 um PMOS), stage 2 NMOS-heavy (g2
+  rises late), stage 3 PMOS-heavy (g3 rises fast, so g's 108 ps fall depends on xn4 alone). The gb
+  and gxb branches were widened about three times because their nodes carry 6 to 8 fF of wiring
+  each, and trimmed so that gb never falls before g rises. The gx chain is twice the g chain with the
+  same finger widths (scratch copy `drv_t30`, 30 trials).
+- **Result:** on the core bench Vc reads 51.0 against 51.8 mV (schematic, extracted) at tt and
+  36.5 against 34.9 mV at ss_hot, g is low 273 / 283 ps and 286 / 289 ps, and gx rises 0.2 ps after
+  g on the extraction in range 1. In the whole circuit on the schematic, dt_ps reads 52.6 at tt,
+  40 to 41 at ff and 91 to 95 at ss (range 0), and kick_pct 3.5 % at tt and 5.6 % at ss_cold. With
+  the extracted core the 1 Gpps Vc agrees with the schematic (43.3 against 43.4 mV), but the energy
+  is 1.311 pJ a pulse (driver 0.900, logic 0.193, charge 0.217) against the 1.2 pJ row, and the kick
+  7.8 %, because gb still rises about 30 ps later relative to g than on the schematic. dt at ss is
+  40 ps over its tt value against the 15 ps asked. The trial is kept for the next attempt and the
+  present driver stays until the energy and dt close.
+- **Runs:** core bench at tt and ss_hot with and without `--schematic` (range 0 and 1), tau at the
+  five corners on the schematic, tau and energy at tt with hp_core as the extracted leaf,
+  `signoff run signoff/hp_core.toml` on the trial (pass, 386 extracted devices, core_discharge 81 to
+  138 ps).
