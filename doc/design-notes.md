@@ -797,8 +797,12 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   the extracted core the 1 Gpps Vc agrees with the schematic (43.3 against 43.4 mV), but the energy
   is 1.311 pJ a pulse (driver 0.900, logic 0.193, charge 0.217) against the 1.2 pJ row, and the kick
   7.8 %, because gb still rises about 30 ps later relative to g than on the schematic. dt at ss is
-  40 ps over its tt value against the 15 ps asked. The trial is kept for the next attempt and the
-  present driver stays until the energy and dt close.
+  40 ps over its tt value against the 15 ps asked. At ss_cold and ss_hot the whole circuit with the
+  extracted core loses the 1 Gpps window (g falls but does not come back through 10 %), because
+  hp_logic's inv_2 gives a narrower window than the core bench and a now carries 14.4 um of gate
+  against 7.6. On the extraction tau_p reads 6.6 ns against 5.4 ns on the schematic, from the
+  wiring on vs (232 fF) and on the bank's bottom plates (182 fF). The trial is kept for the next
+  attempt, and the present driver stays until the energy, the slow corners and dt close.
 - **Runs:** core bench at tt and ss_hot with and without `--schematic` (range 0 and 1), tau at the
   five corners on the schematic, tau and energy at tt with hp_core as the extracted leaf,
   `signoff run signoff/hp_core.toml` on the trial (pass, 386 extracted devices, core_discharge 81 to
