@@ -1,27 +1,9 @@
 * core: discharge time of vs on the drawn core alone, one 1 bit at 1 Gpps in range 0
-.include stim/sources.spice
-.include ../ip/hp_core.spice
-.include ../ip/hp_shaper.spice
-.param tr=20p t1=0.3n tpc=250p
+.include core_common.inc
 
-* supply: one bond wire; VDDD and VDDA joined as in the macro
-vsup vdd_src 0 {vdd}
-xbond vdd_src VDD hp_bondwire
-vbuf vddb 0 {vdd}
-
-* a: low for one charge window
-va a_i 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t1+tpc} 0 {t1+tpc+tr} {vdd})
-xba a_i a vddb 0 hp_srcbuf
-
-* range 0: r1 low, r1_n high
-xr1 r1 vddb vddb 0 sg13g2_inv_1
-xr1n r1_n r1 vddb 0 sg13g2_inv_1
-
+* the core, with VDDA joined to VDD as in the macro
 xdut a r1 r1_n vs VDD VDD 0 hp_core
-xsh vs out 0 hp_shaper
-rant out 0 50
 
-.csparam vnom={vdd}
 .save v(vs) v(xdut.g)
 .control
 tran 1p 3n
