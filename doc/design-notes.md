@@ -394,6 +394,9 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   is met at every corner (t_dis_ps 44 to 115). The driver delay rows are missed at ss_cold and
   ss_hot (pending), so the run ends SIGNOFF OPEN. The planted layout fault fails LVS. The run took
   159 s of CPU (91 s wall) before the driver bench was added, and the spec rows 140 s wall after.
+  With the edge bench too, and with a CI run and two other simulations on the machine, the runs
+  took 61 to 85 s a corner for core (364 s in all), 61 to 63 s for drv (ss_cold and ss_hot, 123 s)
+  and 102 to 121 s for edge (two transients a corner, 561 s), from the run folders' file times.
 
 - **CI wall time, corners closed on the schematic.** `.ci/run` on a clean clone of this circuit, with
   an empty HOME: **2488 s wall** (41.5 min), over the 30 min aim (listed as `ci_wall_time`). pytest:
