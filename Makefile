@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 # every configuration in signoff/ (the limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff signoff-all stim stim-check psd-r1-timed gds crossings clean
+.PHONY: all check test signoff signoff-all stim stim-check psd-r1-timed gds pex crossings clean
 
 all: check
 
@@ -17,11 +17,11 @@ check: test signoff-all
 test: stim-check
 	$(PYTHON) -m pytest -q tests
 
-signoff-all: gds
+signoff-all: pex
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 ## the main job: the whole sign-off of the macro
-signoff:
+signoff: pex
 	signoff run signoff/hatpulse.toml
 
 ## stimulus patterns (generated files, committed)
@@ -37,12 +37,19 @@ psd-r1-timed:
 
 ## each block's shortest bench at the crossed corners, once, outside CI; figures go into
 ## doc/design-notes.md by hand
-crossings:
+crossings: pex
 	signoff run signoff/sweeps/crossings.toml
 
 ## the core's layout, build/gds/hp_core.gds, drawn from the kit's PCells ($PYTHON_EXE has klayout)
 gds:
 	$(PYTHON_EXE) layout/hp_core.py
+
+## the core's extraction as the macro's benches run it: signoff's extraction of the drawn core,
+## with parallel identical MOS fingers merged (build/pex/hp_core.spice)
+pex: gds
+	signoff extract signoff/hp_core.toml hp_core
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/hp_core.spice build/pex/hp_core.spice
 
 clean:
 	rm -rf build .pytest_cache

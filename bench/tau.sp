@@ -7,7 +7,7 @@ vesel en_s en_i 0
 .csparam tstop={t0+nbits_single*tb}
 .csparam r1sel={rng}
 .csparam vnom={vdd}
-.save v(xdut.xcore.vs) v(xdut.xcore.g) v(clk)
+.save v(xdut.xcore.vs) v(xdut.xcore.xcore.g) v(clk)
 .control
 let v10 = 0.1 * vnom
 let v50 = 0.5 * vnom
@@ -22,14 +22,14 @@ end
 alterparam tb=$&tb_lo
 reset
 tran 5p $&tstop 0 5p
-meas tran tgr_lo when v(xdut.xcore.g)=$&v10 rise=1
+meas tran tgr_lo when v(xdut.xcore.xcore.g)=$&v10 rise=1
 meas tran vc_lo find v(xdut.xcore.vs) at=$&tgr_lo
 * top rate
 alterparam tb=$&tb_hi
 reset
 tran 2p $&tstop 0 2p
-meas tran tgr_hi when v(xdut.xcore.g)=$&v10 rise=1
-meas tran tgf_hi when v(xdut.xcore.g)=$&v50 fall=1
+meas tran tgr_hi when v(xdut.xcore.xcore.g)=$&v10 rise=1
+meas tran tgf_hi when v(xdut.xcore.xcore.g)=$&v50 fall=1
 meas tran vc_hi find v(xdut.xcore.vs) at=$&tgr_hi
 * kick: how far vs dips below 0 just after g falls
 let tk0 = tgf_hi - 20e-12

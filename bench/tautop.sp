@@ -6,13 +6,13 @@ vdsel data_s data_i 0
 vesel en_s en_i 0
 .csparam tstop={t0+nbits_single*tb}
 .csparam vnom={vdd}
-.save v(xdut.xcore.vs) v(xdut.xcore.g) v(clk)
+.save v(xdut.xcore.vs) v(xdut.xcore.xcore.g) v(clk)
 .control
 let v10 = 0.1 * vnom
 let v50 = 0.5 * vnom
 tran 2p $&tstop 0 2p
-meas tran tgr when v(xdut.xcore.g)=$&v10 rise=1
-meas tran tgf when v(xdut.xcore.g)=$&v50 fall=1
+meas tran tgr when v(xdut.xcore.xcore.g)=$&v10 rise=1
+meas tran tgf when v(xdut.xcore.xcore.g)=$&v50 fall=1
 meas tran vc find v(xdut.xcore.vs) at=$&tgr
 * kick: how far vs dips below 0 just after g falls
 let tk0 = tgf - 20e-12
