@@ -194,6 +194,16 @@ their ends. Each driver tree (g and gb, gx and gxb) is one pair of rows with a c
 stage, so that the small stages are wired on short local metal. Only the supplies and ports run in
 the side trunks. The decap fills the rows below.
 
+The macro's benches run hp_core as its extraction (`make pex`). The netlist is signoff's own
+extraction of the drawn core (`signoff extract signoff/hp_core.toml hp_core`, C only), passed
+through layout/merge_fingers.py, which merges every set of MOS fingers that share all four nets and
+every size into one instance with m = N. PSP scales the currents and charges of an instance by m,
+so the merged netlist simulates as the unmerged one, while ngspice evaluates 92 devices instead of
+367 fingers. The kit's mismatch model scales the threshold and mobility spread of an instance by
+1/sqrt(m W L), as for N separate fingers. Its width and length offsets are taken once for all N
+fingers, which makes the merged device slightly pessimistic in mismatch. hp_core's own
+configuration (signoff/hp_core.toml) simulates the unmerged extraction, so both stay in use.
+
 ### Shared bench and stimulus
 
 bench/common.inc is the bench around the macro that the whole-circuit decks share. Ideal sources
@@ -397,6 +407,15 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   With the edge bench too, and with a CI run and two other simulations on the machine, the runs
   took 61 to 85 s a corner for core (364 s in all), 61 to 63 s for drv (ss_cold and ss_hot, 123 s)
   and 102 to 121 s for edge (two transients a corner, 561 s), from the run folders' file times.
+
+- **Merged extraction against the unmerged one.** The core bench at tt on the extracted core,
+  `signoff sim signoff/hp_core.toml core --corner tt` (367 MOS fingers) and the same bench on a
+  scratch copy of that configuration whose `extracted` key names build/pex/hp_core.spice (92 MOS
+  instances): t_dis_ps 66.148 and vc_mv 73.838 in both, to every printed digit, in 43.0 s and
+  18.6 s wall. With the merged core as the macro's leaf, the tau bench at tt read vc_hi_mv 58.814
+  and dt_ps -80.6 in range 0, as the scratch run on the unmerged extraction had (58.8 mV), in 84 s
+  (range 0) and 166 s (range 1), against about 61 and 106 s on the schematic in the whole
+  sign-off run.
 
 - **CI wall time, corners closed on the schematic.** `.ci/run` on a clean clone of this circuit, with
   an empty HOME: **2488 s wall** (41.5 min), over the 30 min aim (listed as `ci_wall_time`). pytest:
