@@ -4,6 +4,7 @@ import importlib.util
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
 from conftest import Blip, transient
@@ -113,12 +114,108 @@ def test_single_lead_in():
 
 
 def test_companions_drive_their_own_nodes():
-    """A companion file drives only its data node (and en node where en moves), never
-    clk_i, rst_i, data_i or en_i, so that it can sit beside a full pattern file."""
+    """A companion file drives only its data node, its en node where en moves, and its grid
+    nodes, never clk_i, rst_i, data_i or en_i, so that it can sit beside a full pattern file."""
     for name, (kind, rates, nodes) in gen.FILES.items():
         text = (ROOT / f"bench/stim/{name}.inc").read_text()
-        sources = [line.split()[:2] for line in text.splitlines() if line.startswith("V")]
+        sources = [line.split()[:2] for line in text.splitlines()
+                   if line.startswith(("V", "B"))]
+        grids = [gen.grid_node(nodes[0] if nodes else "data_i", r) for r in rates] \
+            if max(rates) <= gen.GRID_MAX_RATE else []
         if nodes is None:
-            assert sorted(node for _, node in sources) == ["clk_i", "data_i", "en_i", "rst_i"]
+            assert sorted(node for _, node in sources) == \
+                sorted(["clk_i", "data_i", "en_i", "rst_i"] + grids)
         else:
-            assert [node for _, node in sources] == [n for n in nodes if n]
+            assert [node for _, node in sources] == [n for n in nodes if n] + grids
+
+
+# ---------------------------------------------------------------- step grid
+
+T0 = 100e-12
+
+
+def grid_of(name, rate):
+    """(x, y) table of the grid source of file `name` at `rate`, x in s after t0."""
+    text = (ROOT / f"bench/stim/{name}.inc").read_text()
+    node = gen.grid_node(gen.FILES[name][2][0] if gen.FILES[name][2] else "data_i", rate)
+    start = text.index("B%s %s 0 V = pwl(time - t0," % (node, node))
+    body = text[start:].split("pwl(time - t0,", 1)[1]
+    body = body[:body.index(")")].replace("\n+", " ")
+    values = [float(v) for v in body.split(",")]
+    assert len(values) % 2 == 0, "odd number of table values"
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def grid_value(table, t):
+    """The grid source's value at times t, as ngspice's pwl() gives it inside the table."""
+    xs, ys = table
+    return np.interp(t - T0, xs, ys)
+
+
+def test_grid_of_single_pulse():
+    # bit 4 is the one 1 bit: it charges in cycle 5. At 500 Mpps the kick window (10 to
+    # 11.8 ns after t0) and the discharge window (10.4 to 13.5 ns) merge into one
+    xs, ys = grid_of("single", 500)
+    assert np.allclose(xs, [-1, 10e-9, 10.05e-9, 13.45e-9, 13.5e-9, 1], rtol=0, atol=1e-15)
+    assert list(ys) == [0, 0, 1, 1, 0, 0]
+
+
+def test_windows_apart_at_low_rate():
+    # at 50 Mpps the same bit has a kick window and a separate discharge window
+    tb = 20e-9
+    assert np.allclose(gen.windows([0, 0, 1, 0], [1, 1, 1, 1], tb),
+                       [(3 * tb, 3 * tb + 1.8e-9), (3.25 * tb - 0.1e-9, 3.25 * tb + 3.0e-9)],
+                       rtol=0, atol=1e-18)
+
+
+def gridded_cases():
+    return [(name, rate) for name, (_, rates, _) in gen.FILES.items()
+            if max(rates) <= gen.GRID_MAX_RATE for rate in rates]
+
+
+@pytest.mark.parametrize("name,rate", gridded_cases())
+def test_grid_only_around_emitted_pulses(name, rate):
+    """The grid is 1 in the kick and discharge window of every emitted pulse and 0 through
+    the cycles with no pulse near (0 bits, disabled bits, reset); its times rise, as pwl()
+    needs."""
+    bits, en = gen.patterns()[name]
+    ones = [k for k in range(gen.NRESET, len(bits)) if bits[k] and en[k]]
+    assert ones
+    table = grid_of(name, rate)
+    assert np.all(np.diff(table[0]) > 0)
+    tb = 1e-6 / rate
+    inside = [T0 + (k + 1) * tb + x for k in ones for x in (0.1e-9, 1.7e-9)] + \
+             [T0 + (k + 1.25) * tb + x for k in ones for x in (0.0, 1.5e-9, 2.9e-9)]
+    assert np.all(grid_value(table, np.array(inside)) == 1)
+    # cycles with no charge of their own and no pulse ending within 3.2 ns
+    quiet = [k for k in range(len(bits) - 1) if k not in ones and
+             all(not 0 <= (k + 1) * tb - (j + 1.25) * tb < 3.2e-9 for j in ones)]
+    t = np.array([T0 + (k + 1) * tb + x for k in quiet for x in (-0.2e-9, -0.1e-9)])
+    assert np.all(grid_value(table, t) == 0), (name, rate)
+    if rate <= 100:
+        assert len(quiet) > len(bits) // 4       # the test has quiet cycles to look at
+
+
+def test_no_grid_above_the_top_rate():
+    for name, (_, rates, _) in gen.FILES.items():
+        text = (ROOT / f"bench/stim/{name}.inc").read_text()
+        assert ("pwl(time - t0," in text) == (max(rates) <= gen.GRID_MAX_RATE), name
+
+
+def test_no_pulse_no_grid():
+    assert gen.grid_lines("grid_0100_i", [0, 0, 1, 1], [0, 0, 0, 0], 100) == \
+        ["Bgrid_0100_i grid_0100_i 0 V = 0"]
+
+
+def test_garbled_grid_requests_fail(monkeypatch):
+    with pytest.raises(ValueError, match="differ in length"):
+        gen.windows([0, 0, 1, 1], [1, 1, 1], 10e-9)
+    with pytest.raises(ValueError, match="bit period"):
+        gen.windows([0, 0, 1, 1], [1, 1, 1, 1], 0.0)
+    with pytest.raises(ValueError, match="is not data"):
+        gen.grid_node("clk5_i", 100)
+    with pytest.raises(ValueError, match="no step grid above"):
+        gen.grid_lines("grid_1000_i", [0, 0, 1, 0], [1, 1, 1, 1], 1000)
+    monkeypatch.setattr(gen, "KICK_WINDOW", (1.8e-9, 0.0))
+    with pytest.raises(ValueError, match="shorter than its two"):
+        gen.windows([0, 0, 1, 0], [1, 1, 1, 1], 10e-9)

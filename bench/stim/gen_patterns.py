@@ -11,12 +11,22 @@ LEAD_TIME = 8e-9   # s, the analysis drops the bits sampled this early (hatpulse
 NFLUSH = 2         # zero bits after the pattern: the last 1 bit is emitted one cycle after it
 NFUNC_OFF = 16     # func_prbs5: PRBS bits that follow the period with en = 0
 
+# Fine-step windows of each emitted pulse, in s from the ideal clk edge that starts (kick) or
+# ends (discharge) its charge window. At tt the kick comes 0.3 to 1.2 ns after the rising edge
+# and the pulse falls by 60 dB within 2 ns of the falling edge. The ends leave room for the
+# slow corners' longer logic and driver delay and for the drawn core.
+KICK_WINDOW = (0.0, 1.8e-9)
+DISCHARGE_WINDOW = (-0.1e-9, 3.0e-9)
+WINDOW_RAMP = 50e-12
+GRID_MAX_RATE = 500    # Mpps; above it the windows cover every cycle, so no grid is written
+
 HERE = pathlib.Path(__file__).resolve().parent
 
 # Pattern files: name -> (pattern, rates in Mpps, nodes). A full file (nodes None) drives
-# clk_i, rst_i, data_i and en_i. A companion drives only its own data node, and its own en
-# node where en moves, so that a deck can switch data between patterns sharing one clk and
-# rst. The lead-in of a file is that of its rates, which must agree.
+# clk_i, rst_i, data_i, en_i and grid_i. A companion drives only its own data node, its own
+# en node where en moves, and its own grid node (data replaced by grid in the data node's
+# name), so that a deck can switch data between patterns sharing one clk and rst. The
+# lead-in of a file is that of its rates, which must agree.
 FILES = {
     # psd (range 0 at 1 G) and energy
     "prbs7": ("prbs7", (1000,), None),
@@ -107,6 +117,82 @@ def patterns():
     return {name: pattern(FILES[name][0], lead_of(name)) for name in FILES}
 
 
+def emitted(bits, en):
+    """Bits that emit a pulse: data and en high, after the reset bits."""
+    if len(en) != len(bits):
+        raise ValueError("bits and en differ in length")
+    return [k for k in range(NRESET, len(bits)) if bits[k] and en[k]]
+
+
+def windows(bits, en, tb):
+    """Fine-step windows (start, end) in s after t0 at bit period tb, merged where they
+    touch, in rising order.
+
+    Bit k charges in cycle k+1: its kick follows the rising edge t0 + (k+1)*tb and its
+    discharge the falling edge t0 + (k+5/4)*tb.
+    """
+    for start, end in (KICK_WINDOW, DISCHARGE_WINDOW):
+        if not end - start > 2 * WINDOW_RAMP > 0:
+            raise ValueError("window (%g, %g) s shorter than its two %g s ramps"
+                             % (start, end, WINDOW_RAMP))
+    if not tb > 0:
+        raise ValueError("bit period %r s" % tb)
+    found = []
+    for k in emitted(bits, en):
+        for edge, (start, end) in ((k + 1.0, KICK_WINDOW), (k + 1.25, DISCHARGE_WINDOW)):
+            a, b = edge * tb + start, edge * tb + end
+            if found and a <= found[-1][1] + 2 * WINDOW_RAMP:
+                found[-1] = (found[-1][0], max(found[-1][1], b))
+            else:
+                found.append((a, b))
+    return found
+
+
+def grid_node(data_node, rate):
+    """The grid node of a file at `rate`, named after its data node."""
+    if not (data_node.startswith("data") and data_node.endswith("_i")):
+        raise ValueError("data node %r is not data..._i" % data_node)
+    return "grid%s_%04d_i" % (data_node[len("data"):-len("_i")], rate)
+
+
+def gridded(name):
+    """Whether file `name` gets a step grid: every rate it runs at is at most GRID_MAX_RATE."""
+    return max(FILES[name][1]) <= GRID_MAX_RATE
+
+
+def grid_lines(node, bits, en, rate):
+    """B source at `node`: 1 inside every fine-step window at `rate`, 0 outside, 50 ps ramps.
+
+    A pwl() of time - t0. A B source sets no breakpoints, so the windows' edges cost no steps
+    of their own, and a table lookup is cheap. pwl() takes literal points only, so the table
+    is written for one rate.
+    """
+    if rate > GRID_MAX_RATE:
+        raise ValueError("no step grid above %d Mpps (%r)" % (GRID_MAX_RATE, rate))
+    found = windows(bits, en, 1e-6 / rate)
+    if not found:
+        return ["B%s %s 0 V = 0" % (node, node)]
+    points = ["-1, 0"]
+    for a, b in found:
+        r = WINDOW_RAMP
+        points += ["%.7g, 0" % a, "%.7g, 1" % (a + r), "%.7g, 1" % (b - r), "%.7g, 0" % b]
+    points.append("1, 0")
+    lines = ["B%s %s 0 V = pwl(time - t0," % (node, node)]
+    for i in range(0, len(points), 6):
+        more = "," if i + 6 < len(points) else ")"
+        lines.append("+ " + ", ".join(points[i:i + 6]) + more)
+    return lines
+
+
+def grid_block(name, data_node, bits, en):
+    out = []
+    for rate in FILES[name][1]:
+        out.append("* grid at %d Mpps: the fine-step windows of the emitted pulses (kick and"
+                   " discharge)" % rate)
+        out += grid_lines(grid_node(data_node, rate), bits, en, rate)
+    return out
+
+
 def lvl(b):
     return "{vdd}" if b else "0"
 
@@ -154,7 +240,9 @@ def render(name, bits, en, lead):
     out = ["* %s.inc: stimulus pattern '%s', %d bit periods." % (name, name, len(bits))]
     out += header(name, bits, en, lead)
     out += [
-        "* Drives the ideal nodes clk_i, data_i, en_i, rst_i (buffer them with hp_srcbuf).",
+        "* Drives the ideal nodes clk_i, data_i, en_i, rst_i (buffer them with hp_srcbuf)%s"
+        % (",\n* and %s (step grids of hp_stepgrid)." % ", ".join(
+            grid_node("data_i", rate) for rate in FILES[name][1]) if gridded(name) else "."),
         "* clk: rises at t0 + k*tb and falls at t0 + (k + 1/4)*tb (50 % points)",
         "Vclk_i clk_i 0 PULSE(0 {vdd} {t0-0.5*tr} {tr} {tr} {0.25*tb-tr} {tb})",
         "* rst_i: low for cycles 0 and 1, released at the clk falling edge of cycle 1",
@@ -164,6 +252,8 @@ def render(name, bits, en, lead):
     out += pwl_at_falling_edges("Vdata_i", "data_i", bits)
     out.append("* en: changes at clk falling edges, like data")
     out += pwl_at_falling_edges("Ven_i", "en_i", en)
+    if gridded(name):
+        out += grid_block(name, "data_i", bits, en)
     return "\n".join(out) + "\n"
 
 
@@ -171,15 +261,18 @@ def render_companion(name, bits, en, lead, data_node, en_node):
     out = ["* %s.inc: the data side of pattern '%s', %d bit periods."
            % (name, FILES[name][0], len(bits))]
     out += header(name, bits, en, lead)
-    if en_node:
-        out.append("* Drives %s and %s; shares clk_i and rst_i with a full pattern file."
-                   % (data_node, en_node))
-    else:
-        out.append("* Drives %s; shares clk_i, en_i and rst_i with a full pattern file (en = 1)."
-                   % data_node)
+    nodes = [data_node] + ([en_node] if en_node else [])
+    if gridded(name):
+        nodes += [grid_node(data_node, rate) for rate in FILES[name][1]]
+    shared = "clk_i and rst_i" if en_node else "clk_i, en_i and rst_i"
+    out.append("* Drives %s; shares %s with a full pattern file%s."
+               % (" and ".join([", ".join(nodes[:-1]), nodes[-1]] if len(nodes) > 1 else nodes),
+                  shared, "" if en_node else " (en = 1)"))
     out += pwl_at_falling_edges("V" + data_node, data_node, bits)
     if en_node:
         out += pwl_at_falling_edges("V" + en_node, en_node, en)
+    if gridded(name):
+        out += grid_block(name, data_node, bits, en)
     return "\n".join(out) + "\n"
 
 

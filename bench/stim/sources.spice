@@ -17,3 +17,22 @@ x3 out m2 VDDB VSS sg13g2_inv_2
 L1 a m 1n
 R1 m b 0.3
 .ends hp_bondwire
+
+* hp_window: 1 from a + r to b - r, 0 outside [a, b], linear ramps between
+.func hp_window(x, a, b, r) {max(0, min(1, min((x - a)/r, (b - x)/r)))}
+
+* hp_stepgrid: holds the transient step near 5 ps where grid is 1 and leaves it to the error
+* control elsewhere. A PWL grid cannot do this, because ngspice cuts the step after every PWL
+* corner to a tenth of the corner spacing and drops to first order. Here three carriers 120
+* degrees apart set the truncation error. Their charge (10 fF at 1 V) stays at chgtol (1e-14 C),
+* so the tolerance is fixed and the step is nearly constant with few rejected points; on 1 pF
+* the tolerance follows the charge and a third of the points are rejected. At reltol = 1e-4 and
+* the default trtol, fg = 9 GHz gives a step of 4.8 to 5.1 ps.
+.subckt hp_stepgrid grid VSS fg=9g
+b1 c1 VSS V = v(grid, VSS) * sin(2*pi*fg*time)
+b2 c2 VSS V = v(grid, VSS) * sin(2*pi*fg*time + 2*pi/3)
+b3 c3 VSS V = v(grid, VSS) * sin(2*pi*fg*time + 4*pi/3)
+c1 c1 VSS 10f
+c2 c2 VSS 10f
+c3 c3 VSS 10f
+.ends hp_stepgrid
