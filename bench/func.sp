@@ -7,6 +7,7 @@
 * pattern with 8, 4 or 3 lead-in bits
 bdsel data_s 0 v = {pat} > 5 ? v(data_i) : ({pat} > 3.5 ? v(data_func_lead4_i) : v(data_func_lead3_i))
 besel en_s 0 v = {pat} > 5 ? v(en_i) : ({pat} > 3.5 ? v(en_func_lead4_i) : v(en_func_lead3_i))
+xben en_s en vddb 0 hp_srcbuf
 .csparam tstop8={t0+nbits_func_prbs5*tb}
 .csparam tstop4={t0+nbits_func_prbs5_lead4_data*tb}
 .csparam tstop3={t0+nbits_func_prbs5_lead3_data*tb}

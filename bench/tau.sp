@@ -3,7 +3,7 @@
 .include stim/single.inc
 .param tb=10n tr=20p t0=100p rng=0
 vdsel data_s data_i 0
-vesel en_s en_i 0
+ren en_i en {rpin}
 .csparam tstop={t0+nbits_single*tb}
 .csparam r1sel={rng}
 .csparam vnom={vdd}
