@@ -8,7 +8,10 @@
 * data: PRBS7 with 8, 4 or 3 lead-in bits (pat = 8, 4, 3) or PRBS5 (pat = 0); clk, en and rst
 * are the same in every file
 bdsel data_s 0 v = {pat} > 5 ? v(data_i) : ({pat} > 3.5 ? v(data7_lead4_i) : ({pat} > 2.5 ? v(data7_lead3_i) : v(data5_i)))
-vesel en_s en_i 0
+* step grid of the same pattern and rate; 1 Gpps has none and runs at the plain 5 ps bound
+bgsel grid_s 0 v = {pat} > 5 ? 0 : ({pat} > 3.5 ? v(grid7_lead4_0500_i) : ({pat} > 2.5 ? v(grid7_lead3_0250_i) : ({tb} < 7.5e-9 ? v(grid5_0200_i) : ({tb} < 15e-9 ? v(grid5_0100_i) : v(grid5_0050_i)))))
+xgrid grid_s 0 hp_stepgrid
+ren en_i en {rpin}
 .csparam tstop8={t0+nbits_prbs7*tb}
 .csparam tstop4={t0+nbits_prbs7_lead4_data*tb}
 .csparam tstop3={t0+nbits_prbs7_lead3_data*tb}
@@ -19,9 +22,10 @@ vesel en_s en_i 0
 .csparam vnom={vdd}
 .save v(out) v(clk) v(data) v(en) v(VDD)
 .control
-* Step control. A 5 ps bound on the step, except in range 1 at 100 and 50 Mpps, where the output is
-* still for most of each bit: there ngspice's error control with trtol = 1 and a 50 ps bound reads
-* psd_peak within 0.03 dB of the 5 ps bound at every corner (doc/design-notes.md, "PSD step control")
+* Step control. The step grid holds the step near 5 ps through the kick and the discharge of
+* every pulse, and ngspice's error control with a 100 ps bound takes the idle time between.
+* 1 Gpps, where the windows would cover every cycle, keeps the plain 5 ps bound
+* (doc/design-notes.md, "PSD step control").
 if r1sel < 0.5
   alterparam tb=1n
   alterparam pat=8
@@ -34,22 +38,22 @@ if r1sel < 0.5
   alterparam tb=2n
   alterparam pat=4
   reset
-  tran 5p $&tstop4 0 5p
+  tran 5p $&tstop4 0 100p
   write psd_0500.raw v(out) v(clk) v(data) v(en)
   alterparam tb=5n
   alterparam pat=0
   reset
-  tran 5p $&tstop5 0 5p
+  tran 5p $&tstop5 0 100p
   write psd_0200.raw v(out) v(clk) v(data) v(en)
   alterparam tb=10n
   reset
-  tran 5p $&tstop5 0 5p
+  tran 5p $&tstop5 0 100p
   write psd_0100.raw v(out) v(clk) v(data) v(en)
 else
   alterparam tb=2n
   alterparam pat=4
   reset
-  tran 5p $&tstop4 0 5p
+  tran 5p $&tstop4 0 100p
   write psd_0500.raw v(out) v(clk) v(data) v(en)
   meas tran vddmin_top min v(VDD) from=$&tlead4 to=$&tstop4
   let droop_pct = (vnom - vddmin_top) / vnom * 100
@@ -57,17 +61,16 @@ else
   alterparam tb=4n
   alterparam pat=3
   reset
-  tran 5p $&tstop3 0 5p
+  tran 5p $&tstop3 0 100p
   write psd_0250.raw v(out) v(clk) v(data) v(en)
-  option trtol=1
   alterparam tb=10n
   alterparam pat=0
   reset
-  tran 5p $&tstop5 0 50p
+  tran 5p $&tstop5 0 100p
   write psd_0100.raw v(out) v(clk) v(data) v(en)
   alterparam tb=20n
   reset
-  tran 5p $&tstop5 0 50p
+  tran 5p $&tstop5 0 100p
   write psd_0050.raw v(out) v(clk) v(data) v(en)
 end
 .endc
