@@ -25,9 +25,9 @@ R1 m b 0.3
 * control elsewhere. A PWL grid cannot do this, because ngspice cuts the step after every PWL
 * corner to a tenth of the corner spacing and drops to first order. Here three carriers 120
 * degrees apart set the truncation error. Their charge (10 fF at 1 V) stays at chgtol (1e-14 C),
-* so the tolerance is fixed and the step is nearly constant with few rejected points; on 1 pF
-* the tolerance follows the charge and a third of the points are rejected. At reltol = 1e-4 and
-* the default trtol, fg = 9 GHz gives a step of 4.8 to 5.1 ps.
+* so the tolerance is fixed and the step is nearly constant with few rejected steps. On 1 pF the
+* tolerance follows the charge and about a quarter of the steps are rejected. At reltol = 1e-4
+* and the default trtol, fg = 9 GHz gives 4.8 ps steps (at most 5.2 ps).
 .subckt hp_stepgrid grid VSS fg=9g
 b1 c1 VSS V = v(grid, VSS) * sin(2*pi*fg*time)
 b2 c2 VSS V = v(grid, VSS) * sin(2*pi*fg*time + 2*pi/3)

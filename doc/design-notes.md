@@ -197,10 +197,16 @@ the side trunks. The decap fills the rows below.
 ### Shared bench and stimulus
 
 bench/common.inc is the bench around the macro that the whole-circuit decks share. Ideal sources
-feed the macro through kit buffers (hp_srcbuf), for real edges and source impedance. VDD comes from
-{vdd} through the bond-wire model, and out is loaded by the 50 ohm antenna. The deck that includes
-it adds a pattern file (stim/*.inc) that drives clk_i, data_i, en_i and rst_i, sets .param tb, tr,
-t0 and rng, and picks the data and enable that reach the macro on data_s and en_s.
+feed clk and data through kit buffers (hp_srcbuf), for real edges and source impedance. rst_n and
+rng, which hold still after reset, are driven through 750 ohm (rpin, about the output resistance of
+a kit inv_2, 540 ohm pulling down and 920 ohm up at tt). So is en in every deck but func, which
+toggles en and keeps its buffer. VDD comes from {vdd} through the bond-wire model, and out is loaded
+by the 50 ohm antenna. The deck that includes it adds a pattern file (stim/*.inc) that drives clk_i,
+data_i, en_i and rst_i, sets .param tb, tr, t0 and rng, and picks the data that reaches the macro
+on data_s. A pattern file for rates up to 500 Mpps also holds a step grid for each of its rates
+(grid_0100_i in prbs5.inc, grid5_0200_i in prbs5_data.inc), a pwl() of time that is 1 through the
+kick and discharge windows of every emitted pulse. hp_stepgrid turns it into a step bound ("PSD
+step control").
 
 hp_srcbuf (bench/stim/sources.spice) gives an ideal PWL or PULSE edge the edge and source impedance
 of an on-chip logic net, as the macro sees in a system. Its supply VDDB is a clean bench supply at
@@ -242,10 +248,11 @@ lead-in before the analysed period lasts about 8 ns or more, with 8 bits at 1 Gp
 its own raw file, psd_<rate>.raw. The post step (python3 -m hatpulse.psd) prints psd_peak, the band
 (bw10_ghz, f_lo_ghz, f_hi_ghz) and rej_2g_db for every rate, then spread_db over the four. The deck
 itself prints droop_pct, the VDD droop at the macro pin at the range's top rate, taken as the
-minimum of v(VDD) after the lead-in against {vdd}. The step is bounded at 5 ps, about 33 points a
-period of the ~6 GHz ringing, except in range 1 at 100 and 50 Mpps, where ngspice's error control
-(trtol = 1, 50 ps bound) takes far fewer steps between the pulses ("PSD step control" below has the
-runs).
+minimum of v(VDD) after the lead-in against {vdd}. At 1 Gpps the step is bounded at 5 ps, about 33
+points a period of the ~6 GHz ringing. At every other rate the pattern file's step grid (bgsel picks
+it by {pat} and {tb}) holds the step near 5 ps through the kick and the discharge of each pulse, and
+ngspice's error control with a 100 ps bound takes the idle time between ("PSD step control" below
+has the runs).
 
 ### mc bench
 
@@ -408,6 +415,23 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   5 ps bound in the previous whole run, under a heavier load ("PSD step control" for how far the
   figures moved).
 
+- **Static bench pins through rpin (schematic, tt).** rst_n, rng and (except in func) en were
+  moved from hp_srcbuf to an ideal source behind 750 ohm, which takes 24 of the 153 transistors out
+  of the psd, mc, tau and tautop benches. Scratch `signoff sim` of each bench at tt with the
+  previous commit's decks and with the new ones, run side by side (user CPU under /usr/bin/time):
+
+  | bench (tt) | figures, previous / new | CPU (s), previous / new |
+  |---|---|---|
+  | tau, range 0 | vc_hi_mv 41.632 / 41.634, dt_ps 59.284 / 59.278, kick_pct 6.0114 / 6.0112 | 84 / 71 |
+  | tau, range 1 | vc_hi_mv 55.314 / 55.314, dt_ps 45.315 / 45.315, tau_ratio 1.927 / 1.927 | 137 / 127 |
+  | tautop (nominal) | vc_hi_mv 41.632 / 41.634, kick_mv 2.5027 / 2.5027 | 15 / 14 |
+  | mc (nominal) | psd_peak -50.101 / -50.101, f_lo_ghz 3.776 / 3.774, f_hi_ghz 8.862 / 8.867 | 91 / 81 |
+  | func (en buffered) | bit_errors 0 / 0, floor_psd -49.973 / -49.971 dBm/MHz | 325 / 294 |
+
+  On a 60 ns piece of the range-1 psd deck at the 5 ps bound, run twice side by side, the same
+  26204 Newton iterations took 46.9 s with the buffers and 39.7 s without. The 1 Gpps psd run, whose
+  step control did not change, moved psd_peak by 0.0002 dB.
+
 ## Failures and their fixes
 
 ### Feedthrough kick far above the plan's estimate (F2)
@@ -569,6 +593,46 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 - **Runs:** scratch `signoff sim` of the psd deck with the new control at tt, both ranges
   (scratch run folders psdS_r0, psdS_r1 and psdS20_r0), against the psd folders tt_rng_0 and
   tt_rng_1 of `signoff run signoff/hatpulse.toml`; `.ci/run` for the other corners.
+- **Step grid (R7):** the 5 ps bound held through the idle time between pulses, and the whole
+  sign-off summed 17081 s of run time against 7200 s. The bound is now held only in a window
+  around each emitted pulse, from the ideal clk rising edge that starts its charge to 1.8 ns after
+  it (the kick) and from 0.1 ns before the falling edge to 3.0 ns after it (discharge and ringing).
+  At tt the kick lies 0.4 to 1.5 ns after the rising edge and the pulse is 60 dB down 1.8 ns after
+  the falling edge. Windows that touch are merged. Between them ngspice's error control runs with
+  a 100 ps bound and the default trtol. 1 Gpps keeps the plain 5 ps bound, because there the
+  windows cover every cycle.
+- **What did not work:** a PWL source with corners on a 5 ps grid does not bound the step. After
+  every corner ngspice cuts the next step to a tenth of the corner spacing and drops to first order,
+  so a tiny RC deck took four or five points in each 5 ps with a step of 0.5 ps after each corner.
+  A sum of window terms in a B source held the windows but cost a quarter of the run time in its
+  own evaluation. Carriers on 1 pF held the step near 4.2 ps but a quarter of their steps were
+  rejected. Shorter windows (kick 0.1 to 1.4 ns, discharge to 2.2 ns) at 500 Mpps cut the points
+  by 10 % but not the run time, because the error control between the windows took three Newton
+  iterations a point where the bound takes two.
+- **Fix:** each pattern file holds a step grid for each of its rates, a pwl() of time in a B source,
+  which sets no breakpoints. hp_stepgrid turns it into three carriers at 9 GHz, 120 degrees apart, on
+  10 fF. Their charge stays at chgtol, so the tolerance is fixed and the step is 4.8 ps (at most
+  5.2 ps) inside the windows with few rejected steps.
+- **Check against the previous deck (schematic):** psd_peak moved by at most 0.017 dB at tt (both
+  ranges, every rate) and 0.020 dB at ss_hot in range 1. The band edges moved by at most 0.033 GHz
+  (f_lo, range 1, 500 Mpps, tt) and droop_pct by 0.002 %-points. Range 1 below 500 Mpps was checked
+  against its error-control runs (trtol = 1, 50 ps bound), which read within 0.03 dB of the 5 ps
+  bound.
+
+  | run (schematic) | previous deck, CPU (s) | step grid and rpin, CPU (s) |
+  |---|---|---|
+  | psd tt, range 0 | 776 | 528 |
+  | psd tt, range 1 | 868 | 709 |
+  | psd ss_hot, range 1 | 964 | 649 |
+
+  The CPU times are the user times of `signoff sim` under /usr/bin/time, with other simulations on
+  the 8-core machine, so they scatter by about 10 %. The grid gains most at the low rates of range 0
+  (100 Mpps from 263 s to 102 s, 200 Mpps from 157 s to 82 s, from the raw files' times at tt) and
+  little at 500 Mpps (230 to 210 s) and in range 1 below 250 Mpps, which already ran on the error
+  control.
+- **Runs:** scratch configurations ref_r0, ref_r1 and ref_ss1 (the previous commit's decks) and
+  new_r0, new_r1 and new_ss1, each `signoff sim ... psd --corner tt` or `--corner ss_hot` with
+  `--at rng=0` or `--at rng=1`.
 
 ### Transients stopped with 'timestep too small'
 - **What:** whole-circuit and logic transients stopped with ngspice's "timestep too small" under its
