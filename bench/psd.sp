@@ -9,7 +9,8 @@
 * are the same in every file
 bdsel data_s 0 v = {pat} > 5 ? v(data_i) : ({pat} > 3.5 ? v(data7_lead4_i) : ({pat} > 2.5 ? v(data7_lead3_i) : v(data5_i)))
 * step grid of the same pattern and rate; 1 Gpps has none and runs at the plain 5 ps bound
-bgsel grid_s 0 v = {pat} > 5 ? 0 : ({pat} > 3.5 ? v(grid7_lead4_0500_i) : ({pat} > 2.5 ? v(grid7_lead3_0250_i) : ({tb} < 7.5e-9 ? v(grid5_0200_i) : ({tb} < 15e-9 ? v(grid5_0100_i) : v(grid5_0050_i)))))
+bgsel grid_s 0 v = {pat} > 5 ? 0 : ({pat} > 3.5 ? v(grid7_lead4_0500_i) : ({pat} > 2.5 ? v(grid7_lead3_0250_i)
++ : ({tb} < 7.5e-9 ? v(grid5_0200_i) : ({tb} < 15e-9 ? v(grid5_0100_i) : v(grid5_0050_i)))))
 xgrid grid_s 0 hp_stepgrid
 ren en_i en {rpin}
 .csparam tstop8={t0+nbits_prbs7*tb}

@@ -416,9 +416,10 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   figures moved).
 
 - **Static bench pins through rpin (schematic, tt).** rst_n, rng and (except in func) en were
-  moved from hp_srcbuf to an ideal source behind 750 ohm, which takes 24 of the 153 transistors out
-  of the psd, mc, tau and tautop benches. Scratch `signoff sim` of each bench at tt with the
-  previous commit's decks and with the new ones, run side by side (user CPU under /usr/bin/time):
+  moved from hp_srcbuf to an ideal source behind 750 ohm, which takes three buffers of eight
+  transistors out of the psd, mc, tau and tautop benches. Scratch `signoff sim` of each bench at tt
+  with the previous commit's decks and with the new ones, run side by side (user CPU under
+  /usr/bin/time):
 
   | bench (tt) | figures, previous / new | CPU (s), previous / new |
   |---|---|---|
