@@ -12,9 +12,9 @@ NFLUSH = 2         # zero bits after the pattern: the last 1 bit is emitted one 
 NFUNC_OFF = 16     # func_prbs5: PRBS bits that follow the period with en = 0
 
 # Fine-step windows of each emitted pulse, in s from the ideal clk edge that starts (kick) or
-# ends (discharge) its charge window. At tt the kick comes 0.3 to 1.2 ns after the rising edge
-# and the pulse falls by 60 dB within 2 ns of the falling edge. The ends leave room for the
-# slow corners' longer logic and driver delay and for the drawn core.
+# ends (discharge) its charge window. At tt the kick comes 0.4 to 1.5 ns after the rising edge
+# and the pulse is 60 dB down 1.8 ns after the falling edge. The ends leave room for the slow
+# corners' longer logic and driver delay and for the drawn core.
 KICK_WINDOW = (0.0, 1.8e-9)
 DISCHARGE_WINDOW = (-0.1e-9, 3.0e-9)
 WINDOW_RAMP = 50e-12
