@@ -23,10 +23,11 @@ GRID_MAX_RATE = 500    # Mpps; above it the windows cover every cycle, so no gri
 HERE = pathlib.Path(__file__).resolve().parent
 
 # Pattern files: name -> (pattern, rates in Mpps, nodes). A full file (nodes None) drives
-# clk_i, rst_i, data_i, en_i and grid_i. A companion drives only its own data node, its own
-# en node where en moves, and its own grid node (data replaced by grid in the data node's
-# name), so that a deck can switch data between patterns sharing one clk and rst. The
-# lead-in of a file is that of its rates, which must agree.
+# clk_i, rst_i, data_i and en_i. A companion drives only its own data node and its own en
+# node where en moves, so that a deck can switch data between patterns sharing one clk and
+# rst. A file whose rates are all at most GRID_MAX_RATE also drives a step grid node for each
+# rate (grid_0100_i, or grid5_0200_i beside data5_i). The lead-in of a file is that of its
+# rates, which must agree.
 FILES = {
     # psd (range 0 at 1 G) and energy
     "prbs7": ("prbs7", (1000,), None),
