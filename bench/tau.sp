@@ -11,17 +11,21 @@ ren en_i en {rpin}
 .control
 let v10 = 0.1 * vnom
 let v50 = 0.5 * vnom
+* Range 0 reads the same vc_lo at the lowest rate with a 20 ps bound as with 5 ps. Range 1 read
+* 0.4 mV higher there (dt_ps 0.55 ps longer), so it keeps the 5 ps bound.
 if r1sel < 0.5
   let tb_lo = 10e-9
   let tb_hi = 1e-9
+  let tmax_lo = 20e-12
 else
   let tb_lo = 20e-9
   let tb_hi = 2e-9
+  let tmax_lo = 5e-12
 end
 * lowest rate
 alterparam tb=$&tb_lo
 reset
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 $&tmax_lo
 meas tran tgr_lo when v(xdut.xcore.g)=$&v10 rise=1
 meas tran vc_lo find v(xdut.xcore.vs) at=$&tgr_lo
 * top rate
