@@ -8,10 +8,13 @@ xbond vdd_src VDD hp_bondwire
 vbuf vddb 0 {vdd}
 xbclk clk_i clk vddb 0 hp_srcbuf
 xbdata data_i data vddb 0 hp_srcbuf
-xben en_i en vddb 0 hp_srcbuf
-xbrst rst_i rst_n vddb 0 hp_srcbuf
+* en, rst_n and rng hold still after reset: an ideal source behind a kit inv_2's output
+* resistance, as in common.inc
+.param rpin=750
+ren en_i en {rpin}
+rrst rst_i rst_n {rpin}
 vrng rng_i 0 {rng*vdd}
-xbrng rng_i rng vddb 0 hp_srcbuf
+rrng rng_i rng {rpin}
 * ammeters between the macro pin and each supply group
 vil VDD vddl 0
 vid VDD vddd 0

@@ -277,6 +277,9 @@ Tpc = Tb/4 at both rates,
 The deck prints tau_ratio = tau_p / Tpc at the lowest rate (row >= 1.35), tau_ns, dt_ps, vc_lo_mv
 and vc_hi_mv. At the top rate it prints kick_mv, how far vs falls below 0 within 200 ps of g's
 falling edge (the same-sign feedthrough step), and kick_pct, kick_mv against vc_hi_mv (budget 8 %).
+The top rate runs at a 2 ps bound. The lowest rate runs at a 5 ps bound in range 1 and at 20 ps in
+range 0, where it reads the same vc_lo (436.29 mV at tt, both ways). In range 1 a 20 or 50 ps
+bound read vc_lo 0.4 mV higher and dt_ps 0.55 ps longer at tt.
 
 ### energy bench
 
@@ -417,7 +420,7 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 
 - **Static bench pins through rpin (schematic, tt).** rst_n, rng and (except in func) en were
   moved from hp_srcbuf to an ideal source behind 750 ohm, which takes three buffers of eight
-  transistors out of the psd, mc, tau and tautop benches. Scratch `signoff sim` of each bench at tt
+  transistors out of the psd, mc, tau, tautop and energy benches. Scratch `signoff sim` of each bench at tt
   with the previous commit's decks and with the new ones, run side by side (user CPU under
   /usr/bin/time):
 
@@ -428,6 +431,13 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   | tautop (nominal) | vc_hi_mv 41.632 / 41.634, kick_mv 2.5027 / 2.5027 | 15 / 14 |
   | mc (nominal) | psd_peak -50.101 / -50.101, f_lo_ghz 3.776 / 3.774, f_hi_ghz 8.862 / 8.867 | 91 / 81 |
   | func (en buffered) | bit_errors 0 / 0, floor_psd -49.973 / -49.971 dBm/MHz | 325 / 294 |
+  | energy (own bench) | pj_per_pulse 1.1573 / 1.1573, logic_pj 0.15522 / 0.15522 | 202 / 164 |
+
+  A looser bound between the pulses did not pay in func. With `tran 50p ... 0 200p` func at tt
+  took 365 s against 294 s, though its points fell from 19409 to 15420 (range 0, 100 Mpps) and
+  from 31506 to 20324 (range 1, 50 Mpps). In mc the same change moved no figure and saved no time
+  (86 against 81 s), so neither was kept. tau at range 0 with a 20 ps bound at its lowest rate
+  (above) took 36 s against 71 s.
 
   On a 60 ns piece of the range-1 psd deck at the 5 ps bound, run twice side by side, the same
   26204 Newton iterations took 46.9 s with the buffers and 39.7 s without. The 1 Gpps psd run, whose
