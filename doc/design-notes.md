@@ -626,9 +626,9 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   5.2 ps) inside the windows with few rejected steps.
 - **Check against the previous deck (schematic):** psd_peak moved by at most 0.017 dB at tt (both
   ranges, every rate) and 0.020 dB at ss_hot in range 1. The band edges moved by at most 0.033 GHz
-  (f_lo, range 1, 500 Mpps, tt) and droop_pct by 0.002 %-points. Range 1 below 500 Mpps was checked
-  against its error-control runs (trtol = 1, 50 ps bound), which read within 0.03 dB of the 5 ps
-  bound.
+  (f_lo, range 1, 500 Mpps, tt) and droop_pct by 0.002 %-points. Range 1 at 100 and 50 Mpps was
+  checked against its error-control runs (trtol = 1, 50 ps bound), which read within 0.03 dB of
+  the 5 ps bound.
 
   | run (schematic) | previous deck, CPU (s) | step grid and rpin, CPU (s) |
   |---|---|---|
