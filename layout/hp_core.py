@@ -489,14 +489,12 @@ def is_decap(device):
 def stages_of(devices):
     """The devices that drive each net, in netlist order.
 
-    A device whose output is only a stack node of another device joins that device's stage. A net
-    that drives a gate is a stage output even where a pass gate takes it on its source.
+    A device whose output is only a stack node of another device joins that device's stage.
     """
     def output(d):
         drain, gate, source, body = d.nets
         return source if drain in SUPPLIES else drain
 
-    gates = {d.nets[1] for d in devices}
     stage_of = {}
     for d in devices:
         stage_of[id(d)] = output(d)
@@ -506,7 +504,6 @@ def stages_of(devices):
         for d in devices:
             for e in devices:
                 if e is not d and stage_of[id(d)] != stage_of[id(e)] and \
-                        stage_of[id(d)] not in gates and \
                         stage_of[id(d)] in (e.nets[0], e.nets[2]) and output(e) != stage_of[id(d)]:
                     stage_of[id(d)] = stage_of[id(e)]
                     changed = True
@@ -524,10 +521,7 @@ def driver_lines(devices):
     first stage it drives. Every net then spans its own column and the next one or two.
     """
     stages = stages_of(devices)
-
-    # a stage drives another through its gates or through a pass gate's source
-    children = {n: [m for m in stages if m != n and
-                    any(d.nets[1] == n or d.nets[2] == n for d in stages[m])]
+    children = {n: [m for m in stages if m != n and any(d.nets[1] == n for d in stages[m])]
                 for n in stages}
 
     def size(n, seen=()):
