@@ -34,7 +34,7 @@ junction areas from the kit, estimated wire loads, the shaper's coil as a lumped
 | block | file | what it is |
 |---|---|---|
 | hp_logic | ip/hp_logic.spice | kit cells: data·en flop with asynchronous reset, sg13g2_lgcp_1 clock gate (rz_n low for the clock's high time of each 1 bit), range buffers r1 / r1_n |
-| hp_drv | ip/hp_drv.spice | tapered four-stage driver to g; a gated chain to gx (range-1 discharge segment, still in range 0); complements gb, gxb for the feedthrough dummies; damped local decap |
+| hp_drv | ip/hp_drv.spice | four-stage driver to g; gb split off the first stage through two stages for the feedthrough dummy; gx and gxb the same behind a pass gate that is on in range 1 only; damped local decap |
 | hp_sw | ip/hp_sw.spice | two charging segments, each a range-select PMOS, a PMOS switch on g and an rppd resistor; the range-1 segment narrower |
 | hp_bank | ip/hp_bank.spice | cap_cmim Ce0, and Ce1 on a bottom-plate NMOS switch closed by r1 |
 | hp_dis | ip/hp_dis.spice | base NMOS discharge segment on g, range-1 segment on gx, half-size dummies on gb, gxb |
@@ -85,13 +85,13 @@ lost at the top rate) 59 / 45 at tt (range 0 / 1), 44 to 123 over the corners in
 (feedthrough at the top rate) 6.0 / 1.6 % at tt, up to 11.6 % at ss_cold in range 0; VDD droop at
 the top rate 0.80 / 1.80 % at tt, up to 2.10 % (ff_cold, range 1).
 
-The drawn core (doc/hp_core_layout.png, 86.1 x 343.3 um, 382 extracted devices) has its own
-sign-off, `signoff run signoff/hp_core.toml`, on its extraction. DRC is clean, LVS matches, and the
-core bench reads t_dis_ps 66 (tt) and at most 115 (ss_hot) against its 160 ps row. The driver
-bench misses its delay rows at the slow corners (a to g 566 / 703 ps at ss_cold, start / end,
-against 300 ps), and on the extraction gb lags g by 49 to 184 ps, so the output that the driver's
-edges make alone is 0.39 to 0.49 of the 1 Gpps pulse against its 0.1 row. Those rows stand in
-signoff/pending.
+The drawn core (doc/hp_core_layout.png, 86.1 x 341.6 um, 360 extracted devices) has its own
+sign-off, `signoff run signoff/hp_core.toml`, on its extraction. DRC is clean and LVS matches. With
+the rebuilt driver the extracted core reads a to g at most 242 / 291 ps (ss_cold, start / end)
+against the 300 ps rows, gb within 10 ps of g at every corner (-8.4 to +9.1 ps), and t_dis_ps 89
+to 148 against its 160 ps row. The output that the driver's edges make alone is 0.11 to 0.16 of the
+1 Gpps pulse against its 0.1 row, which stands in signoff/pending. The macro's rows in the table
+above were run with the previous driver and have not been run again with this one.
 The planted layout fault (the discharge source strap left open) fails LVS. The design failures behind each miss and the
 budgets that do not hold are in doc/design-notes.md, and the review table is doc/design_review.rst.
 

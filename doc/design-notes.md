@@ -54,52 +54,66 @@ range change settles.
 hp_drv is non-inverting. a (rz_n) falls for the clk high time of each 1 bit and g falls with it, so
 hp_sw's switch conducts and hp_dis is off while vs charges. At the end of the window g rises, hp_dis
 turns on, vs steps to VSS and the shaper rings. gx drives hp_dis's range-1 segment. It follows g in
-range 1 and is held low in range 0, where its whole path is held still, so range 0 pays nothing for
-the range-1 segment. gb and gxb are the complements of g and gx, edge for edge, for the half-size
-dummies in hp_dis.
+range 1 and is held low in range 0, where its whole path is held still. gb and gxb are the
+complements of g and gx for the half-size dummies in hp_dis.
 
-| output | stages | first or gating stage |
+| output | path | split |
 |---|---|---|
-| g | a, g1, g2, g3, g | g1 is a NAND2 with its second input tied on |
-| gb | g1, f2, f3, f4, gb | branches off g1, one inversion more than g |
-| gx | a, x1, x2, x3, gx | x1 is NAND2(a, r1), the range-1 gate |
-| gxb | x1, f2x, f3x, f4x, gxb | f3x is NOR2(f2x, r1_n), which holds gxb low in range 0 |
+| g | a, g1, g2, g3, g | g1 is the splitter's input, g2 its inverting arm |
+| gb | g1, b1, gb | b1 is a NAND2 with its second input tied on, a replica of the gxb chain's range gate |
+| gx | a, pass gate, ax, x1, x2, x3, gx | the pass gate is on in range 1 only, and ax is held low in range 0 |
+| gxb | x1, bx1, gxb | bx1 is NAND2(x1, r1), which holds gxb low in range 0 |
 
-Each chain has the same stage structure as its twin (a NAND replica in g, a NOR replica in gb), so
-the four outputs see matched stacks and track over corners.
+The complements split off the first stage. From g1 the g path has three stages and the gb path two,
+each of the two at about twice the fan-out of g's last three, so both paths take the same time.
+Because every stage in both paths is an inverting CMOS stage, the two delays scale together over the
+corners. A version with two small stages in the arm and a copy of g's last two stages behind them
+(four against three) kept its skew at a fixed 12 to 15 % of the delay at every corner, so it could
+be trimmed to zero, but it cost about 90 fJ a pulse more. A transmission gate as the other arm
+was slower at ss than the inverter it had to match, because each of its devices sees only half the
+supply as gate drive at mid-swing (failure notes below).
 
-The edges are asymmetric on purpose. g rises fast (about 37 ps, 10-90 %, at tt), so the discharge
-device turns on in a step and vs falls in R_on C_vs. g falls slowly (about 108 ps at tt), so the
-discharge device turns off in the slow regime, where most of its channel charge leaves through the
-source to VSS rather than into vs. gb mirrors both edges (about 139 ps rise and 37 ps fall) so that
-the dummies cancel what is left. The window between g's 50 % crossings stays that of a (231 ps
-against 231 ps at 1 Gpps, tt, on the block bench below). The slow fall only delays the instant at
-which the switch conducts, and the tau bench reads that delay as dt.
+The edges are asymmetric on purpose. g rises in about 55 ps (10-90 %, tt, extracted), so the
+discharge device turns on in a step. g falls in about 56 ps (82 ps at ss_hot) through the 12 um
+NMOS of stage 4 alone, because g3 rises fast. A slower fall lowers the kick but delays the moment
+at which hp_dis is off, and that delay is largest at ss, where the window is already the shortest.
+gb rises with g's fall and falls with g's rise. Its rise is trimmed 5 to 8 ps ahead of g's fall,
+where the kick of the whole circuit is least (6.5 % at tt against 8.3 % with gb on time), and its
+fall 3 to 9 ps after g's rise, so that the dummy never pulls vs down before the discharge starts.
 
-The loads count the gate in inversion (W L Cox with Cox about 12.8 fF/um^2, overlap not counted)
-and the top's wire loads.
+The window at g is stretched on purpose. g1 falls about 30 ps later than it rises (8 um PMOS, 2.5 um
+NMOS) and g2 rises later than it falls, which gives back what stage 4's fall takes and a little
+more. Each node before g has 6 to 13 fF of drawn wiring against 15 to 60 fF of gates, so the
+drawn core moves the window by only a few ps (g low 286 ps extracted at tt on the core bench).
+
+The output stages were sized on the supply energy. A 64 um PMOS in stage 4 made g rise only
+4 ps faster than 32 um, because the rise is set by g3's slope, and it cost about 60 fJ a pulse
+(schematic probes e3 to e5 and f2 in scratch/drv_t40/TRIALS.md).
+
+gx's path has its own pass gate at the input, so that a carries only the pass gate's junctions in
+range 0. A larger pass gate moved g's start 18 ps later at ss in range 0, so the pass gate is small
+and gx lags g by about 90 to 115 ps in range 1 (tt, extracted, failure note below).
+
+The loads count the gate in inversion (W L Cox with Cox about 12.8 fF/um^2) and the drawn wiring of
+the extracted core (signoff/hp_core.toml).
 
 | net | load | made of |
 |---|---|---|
-| g | ~0.22 pF | hp_dis base segment 80 um, hp_sw switches 24 and 16 um, 20 fF of wire |
-| gx | ~0.45 pF | hp_dis range-1 segment 256 um, 20 fF of wire |
-| gb | ~0.08 pF | base dummy 40 um (drain and source on vs), 15 fF of wire |
-| gxb | ~0.23 pF | range-1 dummy 128 um, 15 fF of wire |
+| g | ~0.26 pF | hp_dis base segment 90 um, hp_sw switch 20 um, ~31 fF of wiring |
+| gx | ~0.65 pF | hp_dis range-1 segment 324 um, hp_sw switch 16 um, ~77 fF of wiring |
+| gb | ~0.1 pF | base dummy 45 um (drain and source on vs), ~25 fF of wiring |
+| gxb | ~0.34 pF | range-1 dummy 162 um, ~48 fF of wiring |
 
-The figures below were measured at tt on a block bench (scratch `drvb.py`) of hp_drv with hp_sw,
-hp_bank, hp_dis, hp_shaper and the wire loads, on an ideal supply, for one 1 Gpps window. The skew
-at the other corners is under "Feedthrough kick far above the plan's estimate" below.
+The figures below come from the drv bench on the extracted core (`signoff sim signoff/hp_core.toml
+drv`, one 250 ps window on a through the kit buffer chain, range 0).
 
-| figure | range 0 | range 1 |
-|---|---|---|
-| g fall / rise | 109 / 37 ps | |
-| gb rise / fall | 139 / 37 ps | |
-| g to gb skew, at g's fall / rise | -3.8 / +1.6 ps | |
-| gx fall / rise | | 126 / 36 ps |
-| gxb rise / fall | | 119 / 34 ps |
-| gx to gxb skew, at gx's fall / rise | | -3.4 / +3.1 ps |
-| g and gx 50 % crossings, fall / rise | | within 0.5 / 1.7 ps |
-| supply charge as energy, per pulse | 0.80 pJ | 2.5 pJ |
+| corner | a to g, start / end | g low | gb skew, start / end |
+|---|---|---|---|
+| tt | 150 / 180 ps | 286 ps | -5.4 / +5.5 ps |
+| ss_cold | 242 / 291 ps | 301 ps | -7.5 / +9.1 ps |
+| ss_hot | 241 / 288 ps | 299 ps | -8.4 / +6.0 ps |
+| ff_cold | 99 / 118 ps | 273 ps | -2.6 / +3.4 ps |
+| ff_hot | 106 / 126 ps | 273 ps | -2.5 / +2.4 ps |
 
 Every device has L = 0.13 um except the decaps. Junction areas are left at 0, so the kit
 subcircuit computes as, ad, ps and pd from w and ng.
@@ -810,3 +824,95 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   five corners on the schematic, tau and energy at tt with hp_core as the extracted leaf,
   `signoff run signoff/hp_core.toml` on the trial (pass, 386 extracted devices, core_discharge 81 to
   138 ps).
+
+### Transmission-gate phase splitter slow at ss
+- **What:** the first cut of the rebuilt driver split gb off g1 through a transmission gate held on,
+  matched to the inverting stage 2, with gb's last two stages mirroring g's. On the extracted core
+  gb came 24 / 20 ps late at tt (start / end) but 56 / 10 ps late at ss_hot, and at ss_hot the
+  gate's output reached only 0.93 V of 1.08 within the window.
+- **Cause:** at mid-swing each device of the gate has only about half the supply as gate drive, so
+  its resistance grows far faster than an inverter's as the supply drops and the threshold rises.
+  The arm cannot track the inverter it must match.
+- **Fix:** both arms made of inverting stages (next notes).
+- **Run:** dbg deck on copies of hp_core (scratch `drv_t40`, trials t40_1 to t40_5), extracted, tt
+  and ss_hot.
+
+### Four-stage gb arm too slow and too costly
+- **What:** with two small stages (B1, B2) in place of the transmission gate and a copy of g's last
+  two stages behind them, gb came 58 / 74 ps late at tt, 96 / 119 at ss_hot and 38 / 47 at ff_cold
+  (extracted), and upsizing B1 and B2 took the driver's share of one window from 0.86 to 0.96 pJ.
+- **Cause:** the arm has four stages against g's three, and each small node carries 6 to 8 fF of
+  drawn wiring. The skew stayed at 12 to 15 % of the delay at every corner, which shows that the
+  two paths track, but closing it needed still wider small stages.
+- **Fix:** gb's path made B1 and one output stage, two stages against three, each at about twice
+  the fan-out of g's. It came within 10 ps at every corner for 0.76 pJ.
+- **Run:** dbg deck, trials t40_6 to t41_5, extracted, tt, ss_hot and ff_cold.
+
+### Output stage wider than it needs to be
+- **What:** the driver's share stayed near 0.86 pJ a window (dbg deck, extracted, tt) and a whole
+  circuit run read 1.200 pJ a pulse against the 1.2 pJ row.
+- **Cause:** stage 4's 64 um PMOS loaded g3 without making g rise faster, because g's rise follows
+  g3's fall. With 40 um the schematic read 90 fJ less and g rose in 46 ps against 42.
+- **Fix:** stage 4 PMOS 32 um, stage 3 11 / 5.4 um, gb's output stage 15 / 10 um.
+- **Run:** schematic probes e1 to e6 and f1 to f3 (dbg deck, tt), then `signoff sim` of the energy
+  bench on the scratch configuration with hp_core as the extracted leaf.
+
+### Range-0 kick and dt at ss in the whole circuit
+- **What:** with the driver matched on the core bench, the whole circuit with the extracted core
+  (tau bench, range 0) read dt 134 and 141 ps at ss_cold and ss_hot against 66 at tt, Vc 16 and
+  15 mV at 1 Gpps, and a kick of 11.9 and 10.6 % against 8 %.
+- **Cause:** hp_logic's window is 218 ps at ss against 236 at tt, g fell in about 100 ps at ss, so
+  hp_dis turned off late, and gb fell 10 ps before g rose at ss, so the dummy pulled vs down before
+  Vc was read. The kick in mV was the same as at tt, so its share grew with the smaller Vc.
+- **Fix:** stage 4's NMOS from 9 to 12 um (g falls in 82 ps at ss_hot), stage 1's PMOS to 8 um and
+  stage 2's NMOS to 5 um to stretch the window, gb's fall trimmed to come after g's rise at every
+  corner, and gb's rise trimmed 5 to 8 ps ahead of g's fall, where the kick is least. A two-slope
+  fall of g (a diode-connected pull-down in series, which stops near the threshold) took the kick to
+  zero but started the window 16 to 28 ps later and lost a third of Vc at ss, so it was dropped.
+- **Run:** whole-circuit window deck (scratch `win.sp`, one 1 bit at 1 Gpps, extracted core) and
+  tau bench on the scratch configuration, trials t42_1 to t42_14 and t43_1.
+
+### gx late in range 1
+- **What:** gx's path starts with a pass gate on a that is on in range 1 only. With a 1.2 / 1.8 um
+  pass gate gx falls 87 ps and rises 117 ps after g (dbg deck, tt, range 1, extracted).
+- **Cause:** the pass gate and its 16 um stage 1 make the slowest node of the path, and a carries
+  that stage in range 1. A 3.6 / 5.4 um pass gate and a 27 um stage 1 brought the lag to 48 / 61 ps,
+  but the pass gate's junctions alone moved g's fall 18 ps later at ss in range 0.
+- **Fix:** open. gx is to be taken off g1 through the pass gate, so that g and gx share stage 1, with
+  gx's stages laid out next to g's so that g1 stays short.
+- **Run:** dbg deck at tt with `--at rng=1`, trials t42_15 to t42_17, extracted.
+
+### Driver rebalance for the drawn core, second attempt (adopted)
+- **What:** the present driver (block note "hp_drv") replaces the one whose window hung on a
+  0.37 um NMOS stack and the first trial of "Driver rebalance for the drawn core, first trial".
+- **Result, extracted core on its own:** a to g at most 242 ps (start) and 291 ps (end) at
+  ss_cold against the 300 ps rows, g to gb skew -8.4 to +9.1 ps at every corner, t_dis_ps 89 to
+  148 against 160, 360 extracted devices, DRC and LVS clean. The edge term is 0.11 to 0.16 of the
+  1 Gpps pulse against 0.1 (0.39 to 0.49 before).
+- **Result, whole circuit with the extracted core (range 0):** the 1 Gpps window comes through at
+  every corner. Vc at 1 Gpps is 38.8 mV at tt (41.6 on the schematic with the previous driver),
+  22.9 and 24.5 mV at ss_hot and ss_cold, 52 to 54 mV at ff. The kick is 6.1 % at tt, 8.0 % at
+  ss_hot, 8.6 % at ss_cold and 4.2 to 4.8 % at ff, dt 33 ps at tt, 71 to 78 at ss and 26 to 28 at
+  ff (44 to 123 before), tau_ratio 2.15 at ff_cold. The energy is 1.210 pJ a pulse at tt (logic
+  0.192, driver 0.790, charge 0.228) against the 1.2 pJ row.
+- **Open:** the energy row (10 fJ over), the edge term, the kick at ss_cold (0.6 % over), dt
+  tracking (spread 53 ps against 30), gx's lag in range 1 and function at ss_hot (next note).
+- **Runs:** `signoff run signoff/hp_core.toml --only drc,lvs,pex`; `signoff sim signoff/hp_core.toml
+  drv|core|edge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with and without `--schematic`; tau at
+  the five corners and energy at tt on the scratch configuration with hp_core as the extracted leaf.
+
+### Function at ss_hot on the extracted core
+- **What:** func at ss_hot with hp_core as the extracted leaf read 48 bit errors. Range 0 at 1 Gpps
+  had none. At 100 Mpps in range 0 every 1 counted as an error because the pulse's line level was
+  -57.43 dBm/MHz, under the -56 floor, and in range 1 the levels were -64.92 (50 Mpps) and -62.35
+  dBm/MHz (500 Mpps).
+- **Cause:** not yet separated. In range 0 the extraction lengthens tau_p (8.0 against 6.7 ns on
+  the schematic at ss_hot), so Vc at 100 Mpps falls from 329 to 282 mV (-1.35 dB), and the schematic
+  level there had only 1.23 dB of margin with the previous driver. g now rises in about 80 ps at
+  ss_hot against 52 to 55 before, which may cost the rest. In range 1 gx comes about 100 ps after g
+  (note "gx late in range 1"), so the base segment starts the discharge alone and the step reaches
+  the shaper behind its larger R_on.
+- **Fix:** open. gx is to be brought onto g's timing first, then the 100 Mpps level at ss_hot run
+  again with a faster g rise.
+- **Run:** `signoff sim` of func at ss_hot on the scratch configuration with hp_core as the extracted
+  leaf (post step `python3 -m hatpulse.func`).
