@@ -6,7 +6,7 @@
 * 13 fF a node moves the window by a few ps only. The window is stretched by the slower g1 fall
 * and the NMOS-heavy stage 2, which give back what stage 4's slower fall takes
 * stage 1: 8 um PMOS lifts g1 (S2, B1 and ~13 fF of wiring) in ~70 ps, which sets the start
-* delay at ss. The 2.5 um NMOS falls ~30 ps later than the PMOS rises (the stretch)
+* delay at ss. The 2.5 um NMOS falls ~25 ps later than the PMOS rises (the stretch)
 xp1a g1 a VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4
 xn1a g1 a VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 * stage 2: the inverting arm of the splitter. NMOS-heavy (P:N 1.4), so g2 falls fast at the
@@ -17,8 +17,8 @@ xn2 g2 g1 VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=2
 * gives g3 a 50 ps fall, which sets g's rise
 xp3 g3 g2 VDD VDD sg13_lv_pmos w=11.0u l=0.13u ng=3
 xn3 g3 g2 VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=2
-* stage 4: PMOS 32 um -> g rise 55 ps (tt, extracted). A wider PMOS only loads g3, whose slope
-* sets the rise: 64 um gave 47 ps for ~60 fJ more a pulse. Fingers of 4 um, as in the gx stage 4
+* stage 4: PMOS 32 um -> g rise 55 ps (tt, extracted). A wider PMOS mostly loads g3, whose slope
+* sets the rise: 64 um rose 10 ps faster for ~90 fJ more a pulse. Fingers of 4 um, as in gx's
 xp4 g g3 VDD VDD sg13_lv_pmos w=32.0u l=0.13u ng=8
 * NMOS 12 um -> g fall 56 ps (tt), 82 ps (ss_hot). A slower fall cuts the kick but delays the
 * switch at ss, where the charge window is shortest
@@ -53,7 +53,7 @@ xtax ax r1 a VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 xtpx ax r1_n a VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 * hold-down: ax low in range 0 holds gx low and the whole chain still
 xhx ax r1_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* stage 1: 1.5x of g's, all that the pass gate drives without slowing a in range 1
+* stage 1: 1.5x of g's. A wider stage needs a wider pass gate, which slows a in range 0
 xp1ax x1 ax VDD VDD sg13_lv_pmos w=12.0u l=0.13u ng=8
 xn1ax x1 ax VSS VSS sg13_lv_nmos w=3.8u l=0.13u ng=3
 * stages 2 to 4: about 2.2x of g's, same skews and finger widths (gx carries ~2.3x g's load)
