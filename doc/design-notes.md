@@ -87,8 +87,9 @@ more. Each node before g has 6 to 13 fF of drawn wiring against 15 to 60 fF of g
 drawn core moves the window by only a few ps (g low 286 ps extracted at tt on the core bench).
 
 The output stages were sized on the supply energy. A 64 um PMOS in stage 4 made g rise only
-4 ps faster than 32 um, because the rise is set by g3's slope, and it cost about 60 fJ a pulse
-(schematic probes e3 to e5 and f2 in scratch/drv_t40/TRIALS.md).
+about 10 ps faster than 32 um on the schematic (42 against 52 ps), because the rise is set by g3's
+slope, and with its larger stage 3 it cost about 100 fJ a pulse (schematic probes e1 to e6 and f1
+to f3 of the trial log, scratch copy `drv_t40`).
 
 gx's path has its own pass gate at the input, so that a carries only the pass gate's junctions in
 range 0. A larger pass gate moved g's start 18 ps later at ss in range 0, so the pass gate is small
