@@ -18,7 +18,7 @@ xn2 g2 g1 VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=2
 xp3 g3 g2 VDD VDD sg13_lv_pmos w=11.0u l=0.13u ng=3
 xn3 g3 g2 VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=2
 * stage 4: PMOS 32 um -> g rise 55 ps (tt, extracted). A wider PMOS mostly loads g3, whose slope
-* sets the rise: 64 um rose 10 ps faster for ~100 fJ more a pulse (schematic). Fingers of 4 um, as in gx's
+* sets the rise: 64 um rose 10 ps faster for ~100 fJ more a pulse (schematic). 4 um fingers
 xp4 g g3 VDD VDD sg13_lv_pmos w=32.0u l=0.13u ng=8
 * NMOS 12 um -> g fall 56 ps (tt), 82 ps (ss_hot). A slower fall cuts the kick but delays the
 * switch at ss, where the charge window is shortest
