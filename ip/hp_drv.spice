@@ -1,4 +1,4 @@
-* hp_drv -- gate driver of hp_sw and hp_dis: g and gx through four stages, gb and gxb split off the first
+* hp_drv -- gate driver of hp_sw and hp_dis: g and gx in four stages, gb and gxb split off stage 1
 .subckt hp_drv a r1 g gx gb gxb VDD VSS
 
 * ---------------- g chain ----------------
