@@ -912,7 +912,9 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   level there had only 1.23 dB of margin with the previous driver. g now rises in about 80 ps at
   ss_hot against 52 to 55 before, which may cost the rest. In range 1 gx comes about 100 ps after g
   (note "gx late in range 1"), so the base segment starts the discharge alone and the step reaches
-  the shaper behind its larger R_on.
+  the shaper behind its larger R_on. The previous driver, drawn and extracted the same way, reads
+  Vc at 100 Mpps 301 mV at ss_hot (tau bench), 0.6 dB above the present one because its window was
+  stretched, and gives no pulse at 1 Gpps there.
 - **Fix:** open. gx is to be brought onto g's timing first, then the 100 Mpps level at ss_hot run
   again with a faster g rise.
 - **Run:** `signoff sim` of func at ss_hot on the scratch configuration with hp_core as the extracted
