@@ -70,8 +70,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - The fault halves the range-1 segment resistor instead, whose tau_p sits closer to Tpc, and
        the ratio then falls below 1.35 at all corners.
      - Planted fault that halves the range-1 segment resistor, which must fail tau_ratio.
-     - Not built yet (pending ``fault_tau_ratio``): it comes with hp_core as the extracted leaf.
-       tau_ratio holds at all corners (lowest 1.55, ff_cold, range 1).
+     - Built. The planted fault halves the range-1 segment resistor in the schematic, and so in the
+       drawn core, and its build step redraws and extracts the core. tau_ratio in range 1 falls from
+       2.15 to 1.28 at tt and to 1.02 and 1.04 at ff_cold and ff_hot on the extraction, so the
+       fault is caught (at ss it stays at 1.56 to 1.61). Without it tau_ratio holds at all
+       corners on the extracted core (lowest 1.74, ff_cold, range 1).
    * - F6
      - At 500 Mpps and 1 Gpps the true step is only 40 to 80 mV, so a pulse made of the kick alone
        passes a half-mean energy test, and the function fault is caught only by the -56 dBm/MHz
@@ -83,9 +86,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Measure tests in ``tests/test_func.py`` (energy only before the discharge gives errors, a
        -60 dBm/MHz train makes every 1 an error). Planted fault with hp_dis's base gate fed from
        the third driver stage, which must fail function.
-     - Measure and tests built and passing. function_tt and function are met at every corner on
-       the schematic. The planted fault is not built yet (pending ``fault_function``): it comes
-       with hp_core as the extracted leaf.
+     - Measure and tests built and passing. On the extracted core function_tt and function are
+       missed (32 bits at tt, 48 at ss_hot), from range 1's low level (pending). The planted fault
+       is drafted and its redrawn core passes DRC and LVS, but it cannot be caught while
+       function_tt is missed without it, so it is not listed (pending ``fault_function``).
    * - F7
      - Running PRBS7 for all rates at all corners puts CI well over its 30 minute aim, and the
        range-1 psd run is the longest job.
@@ -136,8 +140,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        inter-block wiring included, and feed the locked rows. A wire load is dropped only where
        extraction replaces it.
      - Psd and energy benches on the extracted core.
-     - The core is drawn and passes its own sign-off on its extraction. The locked rows still run
-       the schematic (pending ``extracted_core``), and every figure is marked schematic.
+     - Done. The macro's sign-off runs hp_core as its extraction (``make pex``), and the README
+       gives the extracted figures beside the schematic ones. psd_peak_min, psd_spread and
+       energy_per_pulse are missed on the extraction (pending).
    * - C2
      - One figure psd_peak serves a max and a min row over four rates, so a summary value could
        hide a breach of either.
@@ -165,11 +170,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Psd bench psd_peak for all corners, ranges and rates, with 1.5 dB to spare against each
        limit at schematic. Energy bench at tt, 1.05 pJ at schematic. Tau bench tau_ratio at
        ff_cold.
-     - Partly met on the schematic. psd_peak lies within the window at every corner, but only 0.92 dB
-       above the floor (-55.08, ss_hot, range 1) against the 1.5 dB margin, and the energy is
-       1.157 pJ against 1.05 (pending ``margin_psd_peak``, ``margin_energy``). tau_ratio at the
-       fast corners is at least 1.55 and holds its margin. The charge path was made leaner and the
-       range-1 switch moved to gx; the driver is unchanged (doc/design-notes.md).
+     - Open on the extracted core. psd_peak reaches -64.60 dBm/MHz (ss_hot, range 1), under the
+       floor itself, from gx's lag in range 1, and the energy is 1.2098 pJ against the 1.2 pJ row
+       and the 1.05 pJ margin (pending ``hatpulse:spec:psd_peak_min``, ``margin_psd_peak``,
+       ``hatpulse:spec:energy_per_pulse``, ``margin_energy``). tau_ratio at the fast corners is at
+       least 1.74 and holds its margin.
    * - R2
      - At 1 Gpps the charge window loses 57 ps at tt and 123 ps at ss_hot of its 250 ps, and the
        kick doubles from 6 % of Vc at tt to 12 % at ss, with 18 ps of skew from g to gb.
@@ -179,9 +184,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        matched in delay generates gb and gxb, each followed by a taper identical to that of g or
        gx.
      - Tau bench dt_ps and kick_pct at every corner, g to gb skew printed at ss_hot and ff_cold.
-     - Open. dt_ps reads 59 ps at tt and 44 to 123 ps over the corners in range 0 (tau bench,
-       schematic), and the phase splitter is not built (pending ``dt_tracking``,
-       ``gate_skew_print``).
+     - Open. On the extracted core dt_ps reads 33 ps at tt and 26 to 78 ps over the corners in
+       range 0 (tau bench), against a spread of 30 ps (pending ``dt_tracking``). The phase
+       splitter is built (V5).
    * - R3
      - At ss_hot in range 0, Vc/Tb predicts the 1 Gpps line 4.0 dB under the 100 Mpps line, but
        the psd bench finds it 1.8 dB over, and the range-0 spread is 3.40 dB against the 3 dB row.
@@ -191,11 +196,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest-rate pulse. It is included in the 2.5 dB spread budget and in the model.
      - Block run at each corner that starts from vs at 0 V and uses the driver's own edges,
        psd_spread at all corners.
-     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): the edge
-       term is 0.12 to 0.24 of the 1 Gpps pulse on the schematic and 0.39 to 0.49 on the
-       extracted core, against 0.1 (pending ``hp_core:spec:edge_term``). psd_spread is met at
-       every corner on the schematic, at most 2.56 dB (ss_hot, range 0), 0.06 dB over the 2.5 dB
-       margin (pending ``margin_spread``).
+     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): with the
+       rebuilt driver the edge term is 0.11 to 0.16 of the 1 Gpps pulse on the extracted core,
+       against 0.1 (pending ``hp_core:spec:edge_term``). psd_spread is missed on the extracted core
+       (range 0 3.18 to 3.68 dB at every corner, range 1 up to 4.42 dB), pending.
    * - R4
      - At ss_cold and ss_hot in range 0 the func bench counts 16 and 32 bit errors, because the
        driver's a to g delay of about 470 ps at ss_hot pushes the pulse past the energy window
@@ -207,12 +211,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        error.
      - Func bench at every corner with its measure tests (late but complete pulse, pulse in
        another bit), driver a to g delay at ss_hot.
-     - Partly met. The windows follow the measured latency (func prints latency_ps, 217 ps at tt
-       and up to 357 ps at ss_cold), with the tests ``test_late_but_whole``,
-       ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``, and function is met at
-       every corner on the schematic. The a to g delay is measured by the driver bench
-       (bench/drv.sp): 464 / 488 ps (start / end) at ss_cold on the schematic and 566 / 703 ps
-       on the extracted core, against 300 ps (pending ``hp_core:spec:driver_delay_*``).
+     - Partly met. The windows follow the measured latency, with the tests
+       ``test_late_but_whole``, ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``.
+       The a to g delay on the extracted core is at most 242 / 291 ps (start / end, ss_cold)
+       against 300 ps, and range 0 at 1 Gpps has no bit error at any corner. function misses on
+       the extracted core from range 1 and from range 0 at 100 Mpps at ss_hot (pending).
    * - R5
      - Above about 300 Mpps the band windows hold the neighbouring pulses, so a known monocycle's
        edges move 60 to 260 MHz at 1 Gpps with PRBS5, and a pulse arriving over 3 ns after the
@@ -236,9 +239,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        the layout script, then redraws and extracts again.
      - Core bench (``signoff/hp_core.toml``), the whole sign-off on the extracted core, the two
        circuit faults failing their rows on the extracted run.
-     - Partly met. hp_core is drawn (layout/hp_core.py) and ``signoff run signoff/hp_core.toml``
-       passes on its extraction, but it is not yet the leaf of the macro's sign-off (pending
-       ``extracted_core``).
+     - Done. hp_core is drawn, passes ``signoff run signoff/hp_core.toml`` (DRC, LVS, its core,
+       driver and edge benches on the extraction; edge_term pending) and is the leaf of the macro's
+       sign-off as its extraction with merged fingers (``make pex``). The locked rows' results are
+       in README.md.
    * - R7
      - The whole sign-off takes 3339 s on the 8-core machine, mostly in the psd bench at a 5 ps
        step bound, and an extracted core of 1,266 devices (781 of them decap fingers) would make
@@ -250,10 +254,12 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        stay within 120 CPU-minutes.
      - A timed psd run of range 1 on the extracted core, psd_peak compared with the 5 ps
        bound (within 0.1 dB), CPU-minutes of the sign-off run recorded.
-     - Partly met. The core extracts to 382 devices. Range 1 runs on the error control at 100
-       and 50 Mpps (within 0.03 dB of the 5 ps bound at every corner; 250 Mpps read up to 0.26 dB
-       away and keeps the bound), and the lead-in lasts at least 8 ns at every rate. The whole sign-off summed 17081 s of run time on the schematic, over 120
-       CPU-minutes (pending ``ci_cpu_time``).
+     - Partly met. The core extracts to 360 devices, and its parallel fingers are merged into 81
+       instances for simulation (same figures to every printed digit on the core bench). psd holds
+       a 5 ps step only around each pulse below 1 Gpps (within 0.02 dB of the previous deck), the
+       static bench pins run on resistors, and the lead-in is a fixed time. The whole sign-off on
+       the extracted core summed 14030 s of run time, over 120 CPU-minutes (pending
+       ``ci_cpu_time``).
    * - R8
      - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
        mismatch row is run at 100 Mpps, where the kick hardly matters, and cannot see a mismatch at
@@ -263,8 +269,7 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest rate, is added as a project row.
      - Tau bench mismatch run, 30 samples, at the highest rate of each range.
      - Built as the rows top_rate_vc_mismatch and top_rate_kick_mismatch (tautop bench, range 0).
-       The kick row is met (0.275 mV), the Vc row is missed at 0.073 sigma/mean against 0.059
-       (pending).
+       Both are met on the extracted core with the rebuilt driver (0.025 sigma/mean, 0.240 mV).
    * - V1
      - In range 0 at tt, tau_p times 0.84 with dt cut from 57 to 40 ps raises the spread from
        3.04 to 3.6 dB, and to about 5.9 dB at ss_hot.
@@ -292,11 +297,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        extraction, and hp_core keeps VDDD and VDDA apart (R1, R6).
      - Both circuit faults caught by tau_ratio and function_tt with the extracted core, and the
        energy split printed from it.
-     - Open. The layout script draws every device and net from the schematic, so a patch of the
-       schematic alone redraws the faulty core with ``make gds``. This was tried on scratch copies
-       for both faults (LVS of each patched core matched its patched schematic), but the faults
-       wait for hp_core as the extracted leaf (pending ``fault_tau_ratio``, ``fault_function``).
-       hp_core keeps VDDD and VDDA apart.
+     - Partly met. The layout script draws every device and net from the schematic, so a patch of
+       the schematic redraws the faulty core, and ``make pex`` extracts it. The tau_ratio fault is
+       listed and caught on the extraction. The function fault waits for function_tt (pending
+       ``fault_function``). hp_core keeps VDDD and VDDA apart.
    * - V4
      - Drawn as it stands, the core extracts to 1,266 devices, 781 of them decap fingers, which
        makes each run about eight times slower and the range-1 psd run longer than 90 minutes.
@@ -304,7 +308,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - A few wide fingers (400 devices or fewer), error control instead of one 5 ps bound
        everywhere, checked to 0.1 dB, and the whole sign-off within 120 CPU-minutes (R7).
      - The timed extracted range-1 psd run, CPU time per bench recorded.
-     - Partly met. 382 extracted devices. The timed extracted range-1 psd run is in
+     - Met. 360 extracted devices (at most 400), merged into 81 MOS instances for the macro's
+       benches. The timed extracted range-1 psd run and the whole extracted sign-off are in
        doc/design-notes.md, Records.
    * - V5
      - Building gb from as many stages as g gives gb the polarity of g, so in range 0 at 1 Gpps
@@ -315,10 +320,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        no shortening of the gb chain (R2).
      - g to gb skew on the driver block bench at ss_hot and ff_cold, tau bench kick_pct at every
        corner.
-     - Partly met. The driver bench prints the g to gb skew at every corner: -13.5 to +12.5 ps on
-       the schematic, but gb lags g by 49 to 184 ps on the extracted core. The phase splitter is
-       not built (pending ``gate_skew_print``, ``budget_gate_skew``).
+     - Partly met. gb splits off the driver's first stage through two stages and gxb the same off
+       gx's chain. The driver bench prints the g to gb skew at every corner: -8.4 to +9.1 ps on the
+       extracted core, against the 5 ps budget (pending ``budget_gate_skew``). The kick is at most
+       8.6 % (ss_cold, range 0, extracted core).
 
 A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
-row at the five corners, schematic), from ``signoff run signoff/hp_core.toml`` for the drawn core,
+row at the five corners, with hp_core as its extraction), from ``signoff run signoff/hp_core.toml`` for the drawn core,
 or from the bench or test the row names.

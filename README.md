@@ -12,9 +12,9 @@ Technique", IEEE TCAS-II 62(8), 2015, Sec. II). A static pin selects range 0 (10
 or range 1 (50 to 500 Mpps, more storage capacitance and a narrower charging segment).
 
 The circuit is hand-written SPICE on the kit's devices, one block a file in `ip/`. The core
-(driver, charging switches, bank and discharge device) is drawn by a script from the kit's PCells
-and passes DRC and LVS, but the macro's rows are still judged on the schematic (ngspice, kit models,
-junction areas from the kit, estimated wire loads, the shaper's coil as a lumped L with Q = 10).
+(driver, charging switches, bank and discharge device) is drawn by a script from the kit's PCells,
+passes DRC and LVS, and the macro's rows are judged with it as its extraction (ngspice, kit models,
+estimated wire loads outside the core, the shaper's coil as a lumped L with Q = 10).
 
 ## Block diagram
 
@@ -44,55 +44,68 @@ junction areas from the kit, estimated wire loads, the shaper's coil as a lumped
 
 ## Results
 
-Figures from the whole sign-off, `signoff run signoff/hatpulse.toml` (every row at the five
-corners, 30 mismatch samples), run on the schematic with the estimated wire loads of
-ip/hatpulse.spice. **Every figure is from the schematic**. None is from the model, and the locked
-rows do not yet run on the extracted core. The drawn core passes its own sign-off on its extraction
-(below). Corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives),
-and ff_cold and ff_hot (1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1
-at 50, 100, 250 and 500 Mpps. The psd runs of this sign-off used the 5 ps step bound in both ranges.
-Range 1 now runs on ngspice's error control at 100 and 50 Mpps, which reads within 0.03 dB of it at
-every corner (doc/design-notes.md, "PSD step control").
+The macro's sign-off, `signoff run signoff/hatpulse.toml`, runs every row at the five corners with
+30 mismatch samples, and simulates the drawn core as its extraction (`make pex`: the C-only
+extraction of build/gds/hp_core.gds with its parallel fingers merged), with hp_logic and the shaper
+as schematics and the estimated wire loads outside the core in ip/hatpulse.spice. Corners are tt
+(1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow passives), and ff_cold and ff_hot
+(1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1 at 50, 100, 250 and
+500 Mpps. No figure is from the model.
 
-| row | limit | schematic, tt | schematic, worst corner | extracted core | status |
-|---|---|---|---|---|---|
-| function_tt | 0 bits | 0 | - | not run | met |
-| function | 0 bits | 0 | 0 at every corner | not run | met |
-| psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | not run | met |
-| psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | not run | met |
-| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | not run | met |
-| band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | not run | met |
-| band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | not run | met |
-| band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | not run | met |
-| energy_per_pulse (1 Gpps, range 0) | <= 1.2 pJ | 1.157 (driver 0.809, logic 0.155, charge 0.193) | - | not run | met |
-| psd_mismatch_sigma (30 samples) | <= 0.5 dB | 0.127 | - | not run | met |
-| tau_ratio | >= 1.35 | 2.16 (range 0), 1.93 (range 1) | 1.55 (ff_cold, range 1) | not run | met |
-| model_agreement | <= 1 dB | - | - | - | model not built; pending |
-| logic_failures, logic_unknown_after_reset | 0 | - | - | - | logic RTL not built; pending |
-| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | - | flow not built; pending |
-| reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | not run | met |
-| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | not run | missed |
-| top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | not run | missed; pending |
-| top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | not run | met |
+The two result columns come from two runs with different drivers. The schematic columns are the
+last whole sign-off on the schematic, with the previous driver (the one whose window hung on a
+0.37 um NMOS stack), in which every locked row with a bench was met. The extracted columns are
+`signoff run signoff/hatpulse.toml -j 5` on the extracted core with the present driver. Its
+summary table prints every status as "on the schematic", although each run's netlist holds
+hp_core as the extraction (build/pex/hp_core.spice). The present driver has not been run on the
+schematic as a whole.
 
-The sign-off ended SIGNOFF FAIL only because its pending list still named the rows that this
-circuit now meets. With signoff/pending as committed, the same figures give SIGNOFF OPEN. The rows
-took 17081 s of run time in all (psd 11268 s, mc 2222, func 2191, tau 822, tautop 417, energy 161)
-at six runs at a time on the 8-core machine.
+| row | limit | schematic, tt | schematic, worst corner | extracted, tt | extracted, worst corner | status (extracted) |
+|---|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 | - | 32 | - | missed; pending |
+| function | 0 bits | 0 | 0 at every corner | 32 | 48 (ss_hot) | missed; pending |
+| psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | -48.56 (range 0, 1 G) | -45.32 (ff_cold, range 0, 1 G) | met |
+| psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | -58.92 (range 1, 50 M) | -64.60 (ss_hot, range 1, 50 M) | missed; pending |
+| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | 3.68 (range 0), 1.85 (range 1) | 4.42 (ss_hot, range 1) | missed; pending |
+| band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | - | 2.88 (ss_hot, range 0) | met |
+| band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | - | 3.34 (ss_hot, range 0) | met |
+| band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | 10.55 (range 1, 500 M) | 10.55 (tt, range 1, 500 M) | met |
+| energy_per_pulse (1 Gpps, range 0) | <= 1.2 pJ | 1.157 (driver 0.809, logic 0.155, charge 0.193) | - | 1.2098 (driver 0.790, logic 0.192, charge 0.228) | - | missed; pending |
+| psd_mismatch_sigma (30 samples) | <= 0.5 dB | 0.127 | - | 0.090 | - | met |
+| tau_ratio | >= 1.35 | 2.16 (range 0), 1.93 (range 1) | 1.55 (ff_cold, range 1) | 2.64 (range 0), 2.15 (range 1) | 1.74 (ff_cold, range 1) | met |
+| model_agreement | <= 1 dB | - | - | - | - | model not built; pending |
+| logic_failures, logic_unknown_after_reset | 0 | - | - | - | - | logic RTL not built; pending |
+| flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | - | - | flow not built; pending |
+| reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | - | 17.5 (ss_hot, range 1) | met |
+| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | 3.68 | 4.42 (ss_hot, range 1) | missed |
+| top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | 0.025 | - | met |
+| top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | 0.240 | - | met |
 
-Other figures of the same run, printed by the benches with no row of their own: dt_ps (charge window
-lost at the top rate) 59 / 45 at tt (range 0 / 1), 44 to 123 over the corners in range 0; kick_pct
-(feedthrough at the top rate) 6.0 / 1.6 % at tt, up to 11.6 % at ss_cold in range 0; VDD droop at
-the top rate 0.80 / 1.80 % at tt, up to 2.10 % (ff_cold, range 1).
+On the extracted core range 1 falls 6 to 8 dB below its schematic level, because gx reaches the
+range-1 discharge segment 87 to 117 ps after g reaches the base segment, and function, psd_peak_min
+and psd_spread fail with it. Range 0 holds its levels except at 100 Mpps at ss_hot (-57.02
+dBm/MHz), but its 1 Gpps line sits 3.2 to 3.7 dB above its 100 Mpps line. The energy row misses by
+10 fJ. The causes, the attempts and the next steps are in doc/design-notes.md, and each open row is
+in signoff/pending with its best figure.
+
+The extracted run's rows took 2822 s of wall time at five runs at a time and 14030 s of run time in
+all (psd 6986 s, mc 2800, func 2641, tau 874, tautop 568, energy 160). The schematic run took
+17081 s with the previous, uniform 5 ps step bound in psd. psd now holds a 5 ps step only around
+each pulse below 1 Gpps ("PSD step control" in the design notes).
+
+Other figures of the extracted run, printed by the benches with no row of their own: dt_ps 33 / 89
+at tt (range 0 / 1), 26 to 78 over the corners in range 0; kick_pct 6.2 / 1.5 % at tt, up to 8.6 %
+at ss_cold in range 0; VDD droop at the top rate 0.68 / 1.71 % at tt, up to 1.99 % (ff_cold,
+range 1).
 
 The drawn core (doc/hp_core_layout.png, 86.1 x 341.6 um, 360 extracted devices) has its own
-sign-off, `signoff run signoff/hp_core.toml`, on its extraction. DRC is clean and LVS matches. With
-the rebuilt driver the extracted core reads a to g at most 242 / 291 ps (ss_cold, start / end)
-against the 300 ps rows, gb within 10 ps of g at every corner (-8.4 to +9.1 ps), and t_dis_ps 89
-to 148 against its 160 ps row. The output that the driver's edges make alone is 0.11 to 0.16 of the
-1 Gpps pulse against its 0.1 row, which stands in signoff/pending. The macro's rows in the table
-above were run with the previous driver and have not been run again with this one.
-The planted layout fault (the discharge source strap left open) fails LVS. The design failures behind each miss and the
+sign-off, `signoff run signoff/hp_core.toml`, on its unmerged extraction. DRC is clean and LVS
+matches. The extracted core reads a to g at most 242 / 291 ps (ss_cold, start / end) against the
+300 ps rows, gb within 10 ps of g at every corner (-8.4 to +9.1 ps), and t_dis_ps 89 to 148 against
+its 160 ps row. The output that the driver's edges make alone is 0.11 to 0.16 of the 1 Gpps pulse
+against its 0.1 row, which stands in signoff/pending. The planted layout fault (the discharge
+source strap left open) fails LVS, and the planted circuit fault (the range-1 charging resistor at
+half length, redrawn and extracted) fails tau_ratio. The design failures behind each miss and the
 budgets that do not hold are in doc/design-notes.md, and the review table is doc/design_review.rst.
 
 ## Commands
@@ -107,7 +120,9 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 `signoff/pending`, which CI prints; the macro is not signed off while a row stands there.
 
 Other targets: `make gds` draws the core into build/gds/hp_core.gds (never committed) with
-`$PYTHON_EXE`, which must have the klayout module; `make stim` regenerates the stimulus patterns in
+`$PYTHON_EXE`, which must have the klayout module; `make pex` extracts it with `signoff extract`
+and merges its parallel fingers (layout/merge_fingers.py) into build/pex/hp_core.spice, the netlist
+that the macro's benches run; `make stim` regenerates the stimulus patterns in
 bench/stim/ (committed, with their generator `bench/stim/gen_patterns.py`); `make psd-r1-timed`
 times one range-1 psd run at tt; `make crossings` runs each block's shortest bench at the crossed
 corners (signoff/sweeps/crossings.toml), once and outside CI.
@@ -117,7 +132,8 @@ corners (signoff/sweeps/crossings.toml), once and outside CI.
 - `ip/` the circuit, one block a file; `bench/` the ngspice benches (func, psd, tau, tautop, energy,
   mc, the shaper block bench, and the core, driver and edge benches of the drawn core) and their
   stimulus;
-- `layout/` the script that draws hp_core from the kit's PCells, and the one that draws its picture;
+- `layout/` the script that draws hp_core from the kit's PCells, the one that draws its picture, and
+  the one that merges the parallel fingers of its extraction;
 - `hatpulse/` the PSD tool (ngspice raw reader, OOK line PSD and band of the averaged pulse) and the
   func bench's measure; `tests/` their tests, `tests/cases/` the inputs the project writes;
 - `signoff/` the sign-off configurations (`hatpulse.toml` for the macro, `hp_core.toml` for the

@@ -213,8 +213,8 @@ The macro's benches run hp_core as its extraction (`make pex`). The netlist is s
 extraction of the drawn core (`signoff extract signoff/hp_core.toml hp_core`, C only), passed
 through layout/merge_fingers.py, which merges every set of MOS fingers that share all four nets and
 every size into one instance with m = N. PSP scales the currents and charges of an instance by m,
-so the merged netlist simulates as the unmerged one, while ngspice evaluates 92 devices instead of
-367 fingers. The kit's mismatch model scales the threshold and mobility spread of an instance by
+so the merged netlist simulates as the unmerged one, while ngspice evaluates far fewer devices (81
+instances for the 345 MOS fingers of the present core). The kit's mismatch model scales the threshold and mobility spread of an instance by
 1/sqrt(m W L), as for N separate fingers. Its width and length offsets are taken once for all N
 fingers, which makes the merged device slightly pessimistic in mismatch. hp_core's own
 configuration (signoff/hp_core.toml) simulates the unmerged extraction, so both stay in use.
@@ -476,6 +476,28 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   On a 60 ns piece of the range-1 psd deck at the 5 ps bound, run twice side by side, the same
   26204 Newton iterations took 46.9 s with the buffers and 39.7 s without. The 1 Gpps psd run, whose
   step control did not change, moved psd_peak by 0.0002 dB.
+
+- **Whole sign-off on the extracted core.** `signoff run signoff/hatpulse.toml -j 5` with hp_core as
+  its merged extraction and the rebuilt driver, with the step grid in psd and the static bench pins
+  on resistors: the rows took 2822 s of wall time, and the run times of its runs, from their
+  folders' file times, sum to 14030 s (234 min). Met: psd_peak_max, band_width, band_low_edge,
+  band_high_edge, tau_ratio, psd_mismatch_sigma, reject_2ghz (stretch) and both top-rate mismatch
+  rows (Vc 0.025 sigma/mean, kick 0.240 mV). Missed: function_tt (32 bits, range 1), function (48
+  at ss_hot), psd_peak_min (-64.60 dBm/MHz, ss_hot, range 1), psd_spread (4.42 dB, ss_hot, range
+  1; range 0 3.18 to 3.68 at every corner) and energy_per_pulse (1.2098 pJ). Causes in "gx late in
+  range 1" and "Function at ss_hot on the extracted core".
+
+  | bench | runs | run time (s) |
+  |---|---|---|
+  | psd | 10 | 6986 |
+  | mc | 30 | 2800 |
+  | func | 5 | 2641 |
+  | tau | 10 | 874 |
+  | tautop | 30 | 568 |
+  | energy | 1 | 160 |
+
+  Against the last whole run on the schematic (17081 s), psd fell from 11268 to 6986 s with the
+  extracted core in it, from the step grid and the merged fingers together.
 
 ## Failures and their fixes
 
@@ -973,9 +995,34 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 - **Cause:** the pass gate and its 16 um stage 1 make the slowest node of the path, and a carries
   that stage in range 1. A 3.6 / 5.4 um pass gate and a 27 um stage 1 brought the lag to 48 / 61 ps,
   but the pass gate's junctions alone moved g's fall 18 ps later at ss in range 0.
-- **Fix:** open. gx is to be taken off g1 through the pass gate, so that g and gx share stage 1, with
-  gx's stages laid out next to g's so that g1 stays short.
-- **Run:** dbg deck at tt with `--at rng=1`, trials t42_15 to t42_17, extracted.
+- **Trial, gx off g1:** the pass gate moved to g1 (on in range 1, a pull-up holding its output
+  high in range 0), followed by gx's last three stages, so that g and gx share stage 1 and each has
+  three stages after it. With a 3.6 / 5.4 um pass gate gx fell 89 ps and rose 66 ps after g, and
+  with a 7.2 / 10.8 um pass gate and a 10 / 7 um second stage 71 and 48 ps after g (dbg deck, tt,
+  range 1, extracted). In range 0 g fell and rose 7 ps earlier than with the pass gate on a, since
+  a no longer carries the pass gate. The lag left is the pass gate's delay and the slower slope it
+  gives the next stage. Wider second and third stages in gx's chain would close it, but the chain's
+  row in the layout script then runs out of width (77.5 um asked), so the trial stopped there and
+  the driver was left as it is.
+- **Trial, gx off g2:** the pass gate moved to g2 (7.2 / 10.8 um, a hold-down on its output in
+  range 0), then a 30 / 15 um stage and gx's output stage, with gxb split off that stage through
+  its NAND2 and output stage. gx fell 34 ps and rose 67 ps after g (dbg deck, tt, range 1,
+  extracted), and in range 1 g rose 37 ps later than in range 0, since g2 now also charges the pass
+  gate and the 45 um stage behind it. The slow rise of the pass gate's output sets the lag, so this
+  trial stopped there too.
+- **Trial, switched load on g3:** with the committed driver, a 4 x 2 um NMOS capacitor on g3 whose
+  channel an NMOS switch (gate r1) grounds in range 1 delayed g by 28 ps in range 1, so gx still
+  fell 55 ps and rose 84 ps after g. With the switch open in range 0 the capacitor still loaded g3
+  through the junctions of its floating node, and g moved 10 ps later in range 0 as well. A load
+  large enough for range 1 would move range 0 by tens of ps, so the trial stopped there.
+- **Fix:** open. At the rise a lag of 48 ps still lets the base segment (R_on about 9 ohm with
+  C_vs,1 about 4.6 pF, a 40 ps time constant) take most of vs before the range-1 segment joins, so
+  gx must meet g or lead it. What is left to try is a range-1 load on g that leaves range 0 alone
+  (a capacitor whose far plate a range-1 switch ties to VSS and a range-0 switch to the near
+  node), with gx's chain off g1.
+- **Runs:** dbg deck at tt with `--at rng=1`, trials t42_15 to t42_17, extracted; the same deck on
+  the gx-off-g1, gx-off-g2 and switched-load trials (scratch copy of the project with its own drawn
+  and extracted core, each redrawn and LVS-clean).
 
 ### Driver rebalance for the drawn core, second attempt (adopted)
 - **What:** the present driver (block note "hp_drv") replaces the one whose window hung on a
