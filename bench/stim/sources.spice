@@ -18,9 +18,6 @@ L1 a m 1n
 R1 m b 0.3
 .ends hp_bondwire
 
-* hp_window: 1 from a + r to b - r, 0 outside [a, b], linear ramps between
-.func hp_window(x, a, b, r) {max(0, min(1, min((x - a)/r, (b - x)/r)))}
-
 * hp_stepgrid: holds the transient step near 5 ps where grid is 1 and leaves it to the error
 * control elsewhere. A PWL grid cannot do this, because ngspice cuts the step after every PWL
 * corner to a tenth of the corner spacing and drops to first order. Here three carriers 120
