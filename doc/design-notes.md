@@ -499,6 +499,13 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   Against the last whole run on the schematic (17081 s), psd fell from 11268 to 6986 s with the
   extracted core in it, from the step grid and the merged fingers together.
 
+- **CI on the extracted core.** `.ci/run` on a clean clone of 43f341c with an empty HOME: **2146 s
+  wall** (35.8 min), over the 30 min aim (listed as `ci_wall_time`). pytest: 146 passed, 2 expected
+  failures. `signoff run signoff/hatpulse.toml` ended SIGNOFF OPEN (spec 1847 s, the tau fault
+  caught in 187 s), and `signoff run signoff/hp_core.toml` SIGNOFF OPEN (edge_term pending). The
+  spec runs summed 14653 s (psd 7586, mc 2943, func 2272, tau 1061, tautop 627, energy 164), the
+  tau fault's ten runs 958 s, and hp_core's runs 388 s, from the run folders' file times.
+
 ## Failures and their fixes
 
 ### Feedthrough kick far above the plan's estimate (F2)
