@@ -872,10 +872,10 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   schematic and the extraction agree on the core bench (Vc 29.3 and 30.5 mV at tt), but the window
   then closes too far: in the whole circuit the top-rate Vc fell to 10 to 17 mV and 5 of 30
   mismatch samples lost the pulse (tautop at tt, scratch copy `drv_n1x3`).
-- **Fix:** open. The window must come through stages whose edges are fast on both sides, with the
+- **Fix:** the window must come through stages whose edges are fast on both sides, with the
   wanted dt set by g's slow fall alone, and the driver rebalanced at every corner with the extraction
-  in the loop. Until then the macro's rows are judged on the schematic and ``extracted_core`` stays
-  pending.
+  in the loop. The rebuilt driver ("Driver rebalance for the drawn core, second attempt") does so in
+  range 0, and the macro's rows now run on the extraction.
 - **Runs:** `signoff sim` of tau, energy and func at tt on a scratch configuration with hp_core as
   the extracted leaf; `signoff sim` of the core bench at tt with and without `--schematic`.
 
