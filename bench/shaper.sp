@@ -12,9 +12,9 @@ xdis0 on 0 0 0 vs0 src0 hp_dis
 xbank0 vs0 0 0 hp_bank
 xsh0 vs0 out0 0 hp_shaper
 rl0 out0 0 50
-* range 1: both segments on, Ce1 in
+* range 1: range-1 segment on alone (g is held low in range 1), Ce1 in
 vsrc1 src1 0 dc 0 ac 1
-xdis1 on on 0 0 vs1 src1 hp_dis
+xdis1 0 on 0 0 vs1 src1 hp_dis
 xbank1 vs1 on 0 hp_bank
 xsh1 vs1 out1 0 hp_shaper
 rl1 out1 0 50
@@ -22,7 +22,7 @@ rl1 out1 0 50
 vt0 d0 0 0.02
 xdt0 on 0 0 0 d0 0 hp_dis
 vt1 d1 0 0.02
-xdt1 on on 0 0 d1 0 hp_dis
+xdt1 0 on 0 0 d1 0 hp_dis
 
 .control
 ac lin 4000 0.25e9 20e9

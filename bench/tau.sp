@@ -7,7 +7,8 @@ ren en_i en {rpin}
 .csparam tstop={t0+nbits_single*tb}
 .csparam r1sel={rng}
 .csparam vnom={vdd}
-.save v(xdut.xcore.vs) v(xdut.xcore.xcore.g) v(clk)
+* the gate that ends the window: g in range 0, gx in range 1 (g is held low there)
+.save v(xdut.xcore.vs) v(xdut.xcore.xcore.g) v(xdut.xcore.xcore.gx) v(clk)
 .control
 let v10 = 0.1 * vnom
 let v50 = 0.5 * vnom
@@ -17,23 +18,25 @@ if r1sel < 0.5
   let tb_lo = 10e-9
   let tb_hi = 1e-9
   let tmax_lo = 20e-12
+  set gate = xdut.xcore.xcore.g
 else
   let tb_lo = 20e-9
   let tb_hi = 2e-9
   let tmax_lo = 5e-12
+  set gate = xdut.xcore.xcore.gx
 end
 * lowest rate
 alterparam tb=$&tb_lo
 reset
 tran 5p $&tstop 0 $&tmax_lo
-meas tran tgr_lo when v(xdut.xcore.xcore.g)=$&v10 rise=1
+meas tran tgr_lo when v($gate)=$&v10 rise=1
 meas tran vc_lo find v(xdut.xcore.vs) at=$&tgr_lo
 * top rate
 alterparam tb=$&tb_hi
 reset
 tran 2p $&tstop 0 2p
-meas tran tgr_hi when v(xdut.xcore.xcore.g)=$&v10 rise=1
-meas tran tgf_hi when v(xdut.xcore.xcore.g)=$&v50 fall=1
+meas tran tgr_hi when v($gate)=$&v10 rise=1
+meas tran tgf_hi when v($gate)=$&v50 fall=1
 meas tran vc_hi find v(xdut.xcore.vs) at=$&tgr_hi
 * kick: how far vs dips below 0 just after g falls
 let tk0 = tgf_hi - 20e-12

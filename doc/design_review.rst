@@ -72,9 +72,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Planted fault that halves the range-1 segment resistor, which must fail tau_ratio.
      - Built. The planted fault halves the range-1 segment resistor in the schematic, and so in the
        drawn core, and its build step redraws and extracts the core. tau_ratio in range 1 falls from
-       2.15 to 1.28 at tt and to 1.02 and 1.04 at ff_cold and ff_hot on the extraction, so the
-       fault is caught (at ss it stays at 1.56 to 1.61). Without it tau_ratio holds at all
-       corners on the extracted core (lowest 1.74, ff_cold, range 1).
+       1.82 to 1.12 at tt and to 0.89 and 0.91 at ff_cold and ff_hot on the extraction, so the
+       fault is caught (at ss it stays at 1.38 to 1.43). Without it tau_ratio holds at all
+       corners on the extracted core (lowest 1.47, ff_cold, range 1).
    * - F6
      - At 500 Mpps and 1 Gpps the true step is only 40 to 80 mV, so a pulse made of the kick alone
        passes a half-mean energy test, and the function fault is caught only by the -56 dBm/MHz
@@ -86,10 +86,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Measure tests in ``tests/test_func.py`` (energy only before the discharge gives errors, a
        -60 dBm/MHz train makes every 1 an error). Planted fault with hp_dis's base gate fed from
        the third driver stage, which must fail function.
-     - Measure and tests built and passing. On the extracted core function_tt and function are
-       missed (32 bits at tt, 48 at ss_hot), from range 1's low level (pending). The planted fault
-       is drafted and its redrawn core passes DRC and LVS, but it cannot be caught while
-       function_tt is missed without it, so it is not listed (pending ``fault_function``).
+     - Measure and tests built and passing. On the extracted core function_tt is met (0 bits) and
+       function is missed at ss_hot (16 bits, range 0 at 100 Mpps, pending). The planted fault
+       (tests/faults/function_dis_gate.patch, schematic and drawn core alike) is listed and
+       caught: function_tt reads 55 bits on its extraction.
    * - F7
      - Running PRBS7 for all rates at all corners puts CI well over its 30 minute aim, and the
        range-1 psd run is the longest job.
@@ -170,11 +170,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Psd bench psd_peak for all corners, ranges and rates, with 1.5 dB to spare against each
        limit at schematic. Energy bench at tt, 1.05 pJ at schematic. Tau bench tau_ratio at
        ff_cold.
-     - Open on the extracted core. psd_peak reaches -64.60 dBm/MHz (ss_hot, range 1), under the
-       floor itself, from gx's lag in range 1, and the energy is 1.2098 pJ against the 1.2 pJ row
-       and the 1.05 pJ margin (pending ``hatpulse:spec:psd_peak_min``, ``margin_psd_peak``,
+     - Open on the extracted core. psd_peak is met, -55.98 to -45.02 dBm/MHz, but its lowest sits
+       0.02 dB inside the floor (ss_hot, range 0, 100 Mpps), and the energy is 1.2878 pJ against
+       the 1.2 pJ row and the 1.05 pJ margin (pending ``margin_psd_peak``,
        ``hatpulse:spec:energy_per_pulse``, ``margin_energy``). tau_ratio at the fast corners is at
-       least 1.74 and holds its margin.
+       least 1.47 and holds its margin.
    * - R2
      - At 1 Gpps the charge window loses 57 ps at tt and 123 ps at ss_hot of its 250 ps, and the
        kick doubles from 6 % of Vc at tt to 12 % at ss, with 18 ps of skew from g to gb.
@@ -184,9 +184,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        matched in delay generates gb and gxb, each followed by a taper identical to that of g or
        gx.
      - Tau bench dt_ps and kick_pct at every corner, g to gb skew printed at ss_hot and ff_cold.
-     - Open. On the extracted core dt_ps reads 33 ps at tt and 26 to 78 ps over the corners in
-       range 0 (tau bench), against a spread of 30 ps (pending ``dt_tracking``). The phase
-       splitter is built (V5).
+     - Open. On the extracted core dt_ps reads 49 ps at tt and 35 to 141 ps over the corners in
+       range 0 (tau bench), against a spread of 30 ps, and the kick reaches 17 % at ss (pending
+       ``dt_tracking``, ``budget_kick``). The phase splitter is built (V5).
    * - R3
      - At ss_hot in range 0, Vc/Tb predicts the 1 Gpps line 4.0 dB under the 100 Mpps line, but
        the psd bench finds it 1.8 dB over, and the range-0 spread is 3.40 dB against the 3 dB row.
@@ -196,10 +196,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest-rate pulse. It is included in the 2.5 dB spread budget and in the model.
      - Block run at each corner that starts from vs at 0 V and uses the driver's own edges,
        psd_spread at all corners.
-     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): with the
-       rebuilt driver the edge term is 0.11 to 0.16 of the 1 Gpps pulse on the extracted core,
-       against 0.1 (pending ``hp_core:spec:edge_term``). psd_spread is missed on the extracted core
-       (range 0 3.18 to 3.68 dB at every corner, range 1 up to 4.42 dB), pending.
+     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): the edge term
+       is 0.14 to 0.31 of the 1 Gpps pulse on the extracted core, against 0.1 (pending
+       ``hp_core:spec:edge_term``). psd_spread is met on the extracted core, at most 3.00 dB
+       (ff_hot, range 0), without its 2.5 dB margin (pending ``margin_spread``).
    * - R4
      - At ss_cold and ss_hot in range 0 the func bench counts 16 and 32 bit errors, because the
        driver's a to g delay of about 470 ps at ss_hot pushes the pulse past the energy window
@@ -213,9 +213,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        another bit), driver a to g delay at ss_hot.
      - Partly met. The windows follow the measured latency, with the tests
        ``test_late_but_whole``, ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``.
-       The a to g delay on the extracted core is at most 242 / 291 ps (start / end, ss_cold)
+       The a to g delay on the extracted core is at most 262 / 287 ps (start / end, ss_cold)
        against 300 ps, and range 0 at 1 Gpps has no bit error at any corner. function misses on
-       the extracted core from range 1 and from range 0 at 100 Mpps at ss_hot (pending).
+       the extracted core only at range 0, 100 Mpps, ss_hot (16 bits, pending).
    * - R5
      - Above about 300 Mpps the band windows hold the neighbouring pulses, so a known monocycle's
        edges move 60 to 260 MHz at 1 Gpps with PRBS5, and a pulse arriving over 3 ns after the
@@ -254,11 +254,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        stay within 120 CPU-minutes.
      - A timed psd run of range 1 on the extracted core, psd_peak compared with the 5 ps
        bound (within 0.1 dB), CPU-minutes of the sign-off run recorded.
-     - Partly met. The core extracts to 360 devices, and its parallel fingers are merged into 81
+     - Partly met. The core extracts to 378 devices, and its parallel fingers are merged into 84
        instances for simulation (same figures to every printed digit on the core bench). psd holds
        a 5 ps step only around each pulse below 1 Gpps (within 0.02 dB of the previous deck), the
        static bench pins run on resistors, and the lead-in is a fixed time. The whole sign-off on
-       the extracted core summed 14030 s of run time, over 120 CPU-minutes (pending
+       the extracted core summed 12575 s of run time for its rows, over 120 CPU-minutes (pending
        ``ci_cpu_time``).
    * - R8
      - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
@@ -269,7 +269,7 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest rate, is added as a project row.
      - Tau bench mismatch run, 30 samples, at the highest rate of each range.
      - Built as the rows top_rate_vc_mismatch and top_rate_kick_mismatch (tautop bench, range 0).
-       Both are met on the extracted core with the rebuilt driver (0.025 sigma/mean, 0.240 mV).
+       Both are met on the extracted core (0.035 sigma/mean, 0.176 mV).
    * - V1
      - In range 0 at tt, tau_p times 0.84 with dt cut from 57 to 40 ps raises the spread from
        3.04 to 3.6 dB, and to about 5.9 dB at ss_hot.
@@ -297,10 +297,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        extraction, and hp_core keeps VDDD and VDDA apart (R1, R6).
      - Both circuit faults caught by tau_ratio and function_tt with the extracted core, and the
        energy split printed from it.
-     - Partly met. The layout script draws every device and net from the schematic, so a patch of
-       the schematic redraws the faulty core, and ``make pex`` extracts it. The tau_ratio fault is
-       listed and caught on the extraction. The function fault waits for function_tt (pending
-       ``fault_function``). hp_core keeps VDDD and VDDA apart.
+     - Met. The layout script draws every device and net from the schematic, so a patch of the
+       schematic redraws the faulty core, and ``make pex`` extracts it. Both circuit faults are
+       listed and caught on the extraction (tau_ratio 1.12 at tt and 0.89 at ff_cold in range 1;
+       function_tt 55 bits). hp_core keeps VDDD and VDDA apart.
    * - V4
      - Drawn as it stands, the core extracts to 1,266 devices, 781 of them decap fingers, which
        makes each run about eight times slower and the range-1 psd run longer than 90 minutes.
@@ -308,7 +308,7 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - A few wide fingers (400 devices or fewer), error control instead of one 5 ps bound
        everywhere, checked to 0.1 dB, and the whole sign-off within 120 CPU-minutes (R7).
      - The timed extracted range-1 psd run, CPU time per bench recorded.
-     - Met. 360 extracted devices (at most 400), merged into 81 MOS instances for the macro's
+     - Met. 378 extracted devices (at most 400), merged into 84 MOS instances for the macro's
        benches. The timed extracted range-1 psd run and the whole extracted sign-off are in
        doc/design-notes.md, Records.
    * - V5
@@ -321,9 +321,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - g to gb skew on the driver block bench at ss_hot and ff_cold, tau bench kick_pct at every
        corner.
      - Partly met. gb splits off the driver's first stage through two stages and gxb the same off
-       gx's chain. The driver bench prints the g to gb skew at every corner: -8.4 to +9.1 ps on the
+       gx's chain. The driver bench prints the g to gb skew at every corner: -3.5 to +5.6 ps on the
        extracted core, against the 5 ps budget (pending ``budget_gate_skew``). The kick is at most
-       8.6 % (ss_cold, range 0, extracted core).
+       17.2 % (ss_cold, range 0, extracted core), where Vc at 1 Gpps is 17 mV (pending
+       ``budget_kick``).
 
 A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
 row at the five corners, with hp_core as its extraction), from ``signoff run signoff/hp_core.toml`` for the drawn core,

@@ -34,10 +34,10 @@ estimated wire loads outside the core, the shaper's coil as a lumped L with Q = 
 | block | file | what it is |
 |---|---|---|
 | hp_logic | ip/hp_logic.spice | kit cells: data·en flop with asynchronous reset, sg13g2_lgcp_1 clock gate (rz_n low for the clock's high time of each 1 bit), range buffers r1 / r1_n |
-| hp_drv | ip/hp_drv.spice | four-stage driver to g; gb split off the first stage through two stages for the feedthrough dummy; gx and gxb the same behind a pass gate that is on in range 1 only; damped local decap |
+| hp_drv | ip/hp_drv.spice | four-stage driver to g, held low in range 1; gb split off the first stage through two stages for the feedthrough dummy; gx and gxb the same behind a pass gate that is on in range 1 only, where gx alone times the charge and the discharge; damped local decap |
 | hp_sw | ip/hp_sw.spice | two charging segments, each a range-select PMOS, a PMOS switch on g and an rppd resistor; the range-1 segment narrower |
 | hp_bank | ip/hp_bank.spice | cap_cmim Ce0, and Ce1 on a bottom-plate NMOS switch closed by r1 |
-| hp_dis | ip/hp_dis.spice | base NMOS discharge segment on g, range-1 segment on gx, half-size dummies on gb, gxb |
+| hp_dis | ip/hp_dis.spice | NMOS discharge segments, the base one on g for range 0 and the range-1 one on gx, half-size dummies on gb, gxb |
 | hp_shaper | ip/hp_shaper.spice | C-L-C band-pass match from the discharge device's R_on to 50 ohm (cap_cmim C1, C2; the coil as L with series R) |
 | hp_core | ip/hp_core.spice, layout/hp_core.py | the drawn core: hp_drv, hp_sw, hp_bank and hp_dis with separate driver (VDDD) and charging (VDDA) supplies, drawn from the kit's PCells by `make gds` |
 | hatpulse | ip/hatpulse.spice | the top, `hatpulse clk data en rst_n rng out VDD VSS`, with the estimated wire loads |
@@ -52,60 +52,61 @@ as schematics and the estimated wire loads outside the core in ip/hatpulse.spice
 (1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1 at 50, 100, 250 and
 500 Mpps. No figure is from the model.
 
-The two result columns come from two runs with different drivers. The schematic columns are the
-last whole sign-off on the schematic, with the previous driver (the one whose window hung on a
+The two result columns come from two runs with different circuits. The schematic columns are the
+last whole sign-off on the schematic, with an earlier driver (the one whose window hung on a
 0.37 um NMOS stack), in which every locked row with a bench was met. The extracted columns are
-`signoff run signoff/hatpulse.toml -j 5` on the extracted core with the present driver. Its
-summary table prints every status as "on the schematic", although each run's netlist holds
-hp_core as the extraction (build/pex/hp_core.spice). The present driver has not been run on the
-schematic as a whole.
+`signoff run signoff/hatpulse.toml -j 5` on the extracted core with the present circuit (g held
+low in range 1, hp_dis's base segment at 108 um). Its summary table prints every status as "on
+the schematic", although each run's netlist holds hp_core as the extraction
+(build/pex/hp_core.spice). The present circuit has not been run on the schematic as a whole.
 
 | row | limit | schematic, tt | schematic, worst corner | extracted, tt | extracted, worst corner | status (extracted) |
 |---|---|---|---|---|---|---|
-| function_tt | 0 bits | 0 | - | 32 | - | missed; pending |
-| function | 0 bits | 0 | 0 at every corner | 32 | 48 (ss_hot) | missed; pending |
-| psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | -48.56 (range 0, 1 G) | -45.32 (ff_cold, range 0, 1 G) | met |
-| psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | -58.92 (range 1, 50 M) | -64.60 (ss_hot, range 1, 50 M) | missed; pending |
-| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | 3.68 (range 0), 1.85 (range 1) | 4.42 (ss_hot, range 1) | missed; pending |
-| band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | - | 2.88 (ss_hot, range 0) | met |
-| band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | - | 3.34 (ss_hot, range 0) | met |
-| band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | 10.55 (range 1, 500 M) | 10.55 (tt, range 1, 500 M) | met |
-| energy_per_pulse (1 Gpps, range 0) | <= 1.2 pJ | 1.157 (driver 0.809, logic 0.155, charge 0.193) | - | 1.2098 (driver 0.790, logic 0.192, charge 0.228) | - | missed; pending |
-| psd_mismatch_sigma (30 samples) | <= 0.5 dB | 0.127 | - | 0.090 | - | met |
-| tau_ratio | >= 1.35 | 2.16 (range 0), 1.93 (range 1) | 1.55 (ff_cold, range 1) | 2.64 (range 0), 2.15 (range 1) | 1.74 (ff_cold, range 1) | met |
+| function_tt | 0 bits | 0 | - | 0 | - | met |
+| function | 0 bits | 0 | 0 at every corner | 0 | 16 (ss_hot, range 0, 100 M) | missed; pending |
+| psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | -48.74 (range 0, 1 G) | -45.02 (ff_cold, range 0, 1 G) | met |
+| psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | -51.54 (range 1, 50 M) | -55.98 (ss_hot, range 0, 100 M) | met, by 0.02 dB |
+| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | 2.57 (range 0), 2.21 (range 1) | 3.00 (ff_hot, range 0) | met, by 0.004 dB |
+| band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | - | 3.25 (ss_hot, range 0) | met |
+| band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | 3.75 (range 0, 200 M) | 3.39 (ss_hot, range 0, 100 M) | met |
+| band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | 8.32 (range 0, 100 M) | 8.85 (ff_cold, range 0, 200 M) | met |
+| energy_per_pulse (1 Gpps, range 0) | <= 1.2 pJ | 1.157 (driver 0.809, logic 0.155, charge 0.193) | - | 1.2878 (driver 0.864, logic 0.196, charge 0.227) | - | missed; pending |
+| psd_mismatch_sigma (30 samples) | <= 0.5 dB | 0.127 | - | 0.104 | - | met |
+| tau_ratio | >= 1.35 | 2.16 (range 0), 1.93 (range 1) | 1.55 (ff_cold, range 1) | 2.57 (range 0), 1.82 (range 1) | 1.47 (ff_cold, range 1) | met |
 | model_agreement | <= 1 dB | - | - | - | - | model not built; pending |
 | logic_failures, logic_unknown_after_reset | 0 | - | - | - | - | logic RTL not built; pending |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | - | - | flow not built; pending |
-| reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | - | 17.5 (ss_hot, range 1) | met |
-| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | 3.68 | 4.42 (ss_hot, range 1) | missed |
-| top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | 0.025 | - | met |
-| top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | 0.240 | - | met |
+| reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | - | 20.2 (ss_hot, range 0) | met |
+| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | 2.57 | 3.00 (ff_hot, range 0) | missed |
+| top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | 0.035 | - | met |
+| top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | 0.176 | - | met |
 
-On the extracted core range 1 falls 6 to 8 dB below its schematic level, because gx reaches the
-range-1 discharge segment 87 to 117 ps after g reaches the base segment, and function, psd_peak_min
-and psd_spread fail with it. Range 0 holds its levels except at 100 Mpps at ss_hot (-57.02
-dBm/MHz), but its 1 Gpps line sits 3.2 to 3.7 dB above its 100 Mpps line. The energy row misses by
-10 fJ. The causes, the attempts and the next steps are in doc/design-notes.md, and each open row is
-in signoff/pending with its best figure.
+On the extracted core function misses at one point: range 0 at 100 Mpps, ss_hot, whose pulse the
+func bench reads at -56.51 dBm/MHz, under its -56 floor (psd reads -55.98 there). psd_peak_min and
+psd_spread are met by 0.02 and 0.004 dB, so neither margin of the plan holds, and the energy row
+misses by 88 fJ (the driver takes 0.864 pJ). At ss the 1 Gpps window of range 0 narrows: dt_ps is
+131 to 141 ps and the kick 16 to 17 % of a 15 to 17 mV Vc. The causes, the attempts and the next
+steps are in doc/design-notes.md, and each open row is in signoff/pending with its best figure.
 
-The extracted run's rows took 2822 s of wall time at five runs at a time and 14030 s of run time in
-all (psd 6986 s, mc 2800, func 2641, tau 874, tautop 568, energy 160). The schematic run took
-17081 s with the previous, uniform 5 ps step bound in psd. psd now holds a 5 ps step only around
-each pulse below 1 Gpps ("PSD step control" in the design notes).
+The extracted run's rows took 2525 s of wall time at five runs at a time and 12575 s of run time
+in all (psd 6527 s, mc 2593, func 1962, tau 810, tautop 508, energy 175), from the run folders'
+file times. The schematic run took 17081 s with the previous, uniform 5 ps step bound in psd. psd
+now holds a 5 ps step only around each pulse below 1 Gpps ("PSD step control" in the design notes).
 
-Other figures of the extracted run, printed by the benches with no row of their own: dt_ps 33 / 89
-at tt (range 0 / 1), 26 to 78 over the corners in range 0; kick_pct 6.2 / 1.5 % at tt, up to 8.6 %
-at ss_cold in range 0; VDD droop at the top rate 0.68 / 1.71 % at tt, up to 1.99 % (ff_cold,
+Other figures of the extracted run, printed by the benches with no row of their own: dt_ps 49 / 32
+at tt (range 0 / 1), 35 to 141 over the corners in range 0; kick_pct 7.8 / 0.3 % at tt, up to
+17.2 % at ss_cold in range 0; VDD droop at the top rate 0.74 / 1.47 % at tt, up to 1.70 % (ff,
 range 1).
 
-The drawn core (doc/hp_core_layout.png, 86.1 x 341.6 um, 360 extracted devices) has its own
+The drawn core (doc/hp_core_layout.png, 86.1 x 341.7 um, 378 extracted devices) has its own
 sign-off, `signoff run signoff/hp_core.toml`, on its unmerged extraction. DRC is clean and LVS
-matches. The extracted core reads a to g at most 242 / 291 ps (ss_cold, start / end) against the
-300 ps rows, gb within 10 ps of g at every corner (-8.4 to +9.1 ps), and t_dis_ps 89 to 148 against
-its 160 ps row. The output that the driver's edges make alone is 0.11 to 0.16 of the 1 Gpps pulse
-against its 0.1 row, which stands in signoff/pending. The planted layout fault (the discharge
-source strap left open) fails LVS, and the planted circuit fault (the range-1 charging resistor at
-half length, redrawn and extracted) fails tau_ratio. The design failures behind each miss and the
+matches. The extracted core reads a to g at most 262 / 287 ps (ss_cold, start / end) against the
+300 ps rows and t_dis_ps 79 to 144 against its 160 ps row; gb is within 6 ps of g at every corner
+(-3.5 to +5.6 ps, drv bench). The output that the driver's edges make alone is 0.14 to 0.31 of the
+1 Gpps pulse against its 0.1 row, which stands in signoff/pending. The planted layout fault (the
+discharge source strap left open) fails LVS, and the planted circuit faults, each redrawn and
+extracted, fail their rows: the range-1 charging resistor at half length fails tau_ratio, and
+hp_dis's base gate taken from the driver's third stage fails function_tt. The design failures behind each miss and the
 budgets that do not hold are in doc/design-notes.md, and the review table is doc/design_review.rst.
 
 ## Commands

@@ -53,14 +53,15 @@ range change settles.
 
 hp_drv is non-inverting. a (rz_n) falls for the clk high time of each 1 bit and g falls with it, so
 hp_sw's switch conducts and hp_dis is off while vs charges. At the end of the window g rises, hp_dis
-turns on, vs steps to VSS and the shaper rings. gx drives hp_dis's range-1 segment. It follows g in
-range 1 and is held low in range 0, where its whole path is held still. gb and gxb are the
-complements of g and gx for the half-size dummies in hp_dis.
+turns on, vs steps to VSS and the shaper rings. That is range 0. In range 1 g and gb are held low
+and gx does the same alone: it drives hp_sw's range-1 switch and hp_dis's range-1 segment, and is
+held low in range 0, where its whole path is held still. gb and gxb are the complements of g and gx
+for the half-size dummies in hp_dis.
 
 | output | path | split |
 |---|---|---|
-| g | a, g1, g2, g3, g | g1 is the splitter's input, g2 its inverting arm |
-| gb | g1, b1, gb | b1 is a NAND2 with its second input tied on, a replica of the gxb chain's range gate |
+| g | a, g1, g2, g3, g | g1 is the splitter's input, g2 its inverting arm: NOR2(g1, r1), which holds g low in range 1 |
+| gb | g1, b1, gb | b1 is NAND2(g1, r1_n), which holds gb low in range 1 |
 | gx | a, pass gate, ax, x1, x2, x3, gx | the pass gate is on in range 1 only, and ax is held low in range 0 |
 | gxb | x1, bx1, gxb | bx1 is NAND2(x1, r1), which holds gxb low in range 0 |
 
@@ -81,10 +82,11 @@ gb rises with g's fall and falls with g's rise. Its rise is trimmed 5 to 8 ps ah
 where the kick of the whole circuit is least (6.5 % at tt against 8.3 % with gb on time), and its
 fall 3 to 9 ps after g's rise, so that the dummy never pulls vs down before the discharge starts.
 
-The window at g is stretched on purpose. g1 falls about 30 ps later than it rises (8 um PMOS, 2.5 um
-NMOS) and g2 rises later than it falls, which gives back what stage 4's fall takes and a little
-more. Each node before g has 6 to 13 fF of drawn wiring against 15 to 60 fF of gates, so the
-drawn core moves the window by only a few ps (g low 286 ps extracted at tt on the core bench).
+The window at g is stretched a little. g1 falls later than it rises (8 um PMOS, 3.5 um NMOS) and
+g2 rises later than it falls, which gives back what stage 4's fall takes. With a 2.5 um NMOS the
+window was 286 ps at tt and range 0's 1 Gpps line its highest; 3.5 um shortens it by about 15 ps.
+Each node before g has 6 to 13 fF of drawn wiring against 15 to 60 fF of gates, so the
+drawn core moves the window by only a few ps (g low 271 ps extracted at tt on the drv bench).
 
 The output stages were sized on the supply energy. A 64 um PMOS in stage 4 made g rise only
 about 10 ps faster than 32 um on the schematic (42 against 52 ps), because the rise is set by g3's
@@ -92,29 +94,33 @@ slope, and with its larger stage 3 it cost about 100 fJ a pulse (schematic probe
 to f3 of the trial log, scratch copy `drv_t40`).
 
 gx's path has its own pass gate at the input, so that a carries only the pass gate's junctions in
-range 0. A larger pass gate moved g's start 18 ps later at ss in range 0, so the pass gate is small
-and gx lags g by about 90 to 115 ps in range 1 (tt, extracted, failure note below).
+range 0. A larger pass gate moved g's start 18 ps later at ss in range 0, so the pass gate is small,
+and gx comes 90 to 115 ps after g would (tt, extracted). With g running in range 1 as well, that
+lag let hp_dis's base segment start the discharge alone, and range 1 fell 6 to 8 dB on the
+extracted core (failure note "gx late in range 1"). g is therefore held low in range 1, and gx's
+lag is only a longer latency there. gx's window is its own: its stage-1 NMOS (6 um) ends it 41 ps
+after a's at tt and 68 ps at ss_hot (dbg deck, extracted), where it was 72 and 118 ps with 3.8 um.
 
 The loads count the gate in inversion (W L Cox with Cox about 12.8 fF/um^2) and the drawn wiring of
 the extracted core (signoff/hp_core.toml).
 
 | net | load | made of |
 |---|---|---|
-| g | ~0.26 pF | hp_dis base segment 90 um, hp_sw switch 20 um, ~31 fF of wiring |
-| gx | ~0.65 pF | hp_dis range-1 segment 324 um, hp_sw switch 16 um, ~77 fF of wiring |
-| gb | ~0.1 pF | base dummy 45 um (drain and source on vs), ~25 fF of wiring |
-| gxb | ~0.34 pF | range-1 dummy 162 um, ~48 fF of wiring |
+| g | ~0.29 pF | hp_dis base segment 108 um, hp_sw switch 20 um, ~31 fF of wiring |
+| gx | ~0.74 pF | hp_dis range-1 segment 378 um, hp_sw switch 16 um, ~77 fF of wiring |
+| gb | ~0.11 pF | base dummy 54 um (drain and source on vs), ~25 fF of wiring |
+| gxb | ~0.39 pF | range-1 dummy 189 um, ~48 fF of wiring |
 
 The figures below come from the drv bench on the extracted core (`signoff sim signoff/hp_core.toml
 drv`, one 250 ps window on a through the kit buffer chain, range 0).
 
 | corner | a to g, start / end | g low | gb skew, start / end |
 |---|---|---|---|
-| tt | 150 / 180 ps | 286 ps | -5.4 / +5.5 ps |
-| ss_cold | 242 / 291 ps | 301 ps | -7.5 / +9.1 ps |
-| ss_hot | 241 / 288 ps | 299 ps | -8.4 / +6.0 ps |
-| ff_cold | 99 / 118 ps | 273 ps | -2.6 / +3.4 ps |
-| ff_hot | 106 / 126 ps | 273 ps | -2.5 / +2.4 ps |
+| tt | 163 / 178 ps | 271 ps | -2.2 / +5.6 ps |
+| ss_cold | 262 / 287 ps | 278 ps | -2.4 / +3.9 ps |
+| ss_hot | 262 / 283 ps | 274 ps | -3.5 / -0.3 ps |
+| ff_cold | 108 / 117 ps | 263 ps | -0.7 / +3.5 ps |
+| ff_hot | 116 / 124 ps | 261 ps | -0.8 / +2.8 ps |
 
 Every device has L = 0.13 um except the decaps. Junction areas are left at 0, so the kit
 subcircuit computes as, ad, ps and pd from w and ng.
@@ -154,9 +160,12 @@ switch PMOS (gate g) opens and closes the window. The order is VDD, select, swit
 the resistor on the vs side, the switch's gate-drain charge reaches vs only through R_seg (a
 low-pass with C_vs), and the switch always sees the full gate drive. Switch and select were to stay
 within about 10 % of R_seg so that tau_p moves with the passives. In range 0 they come to about
-145 ohm, about 12 % of R_seg,0. The range-1 segment is narrower, with R_seg,1 about 1.2 R_seg,0, so
-that tau_p,1 is about 2 tau_p,0 with the larger range-1 bank. VSS is only the substrate terminal of
-the rppd bodies.
+145 ohm, about 12 % of R_seg,0. The range-1 segment is narrower, with R_seg,1 about R_seg,0 (5.0
+squares each, the range-1 resistor 0.8 um wide against 1 um), so that tau_p,1 is about 1.4
+tau_p,0 with the larger range-1 bank. The range-1 switch's gate is gx, which alone times range 1.
+Both resistors were shortened on the extracted core, where the drawn wiring on vs lengthens tau_p
+(failure notes "Range 0: the floor at ss_hot against the spread" and "Range 1 at ss_hot: the floor
+against the spread"). VSS is only the substrate terminal of the rppd bodies.
 
 ### hp_bank
 
@@ -171,13 +180,15 @@ energy per pulse.
 
 ### hp_dis
 
-At the end of the charge window g (and gx in range 1) rises and hp_dis pulls vs from Vc to VSS, so
-the step reaches the shaper behind R_on. In Shen et al. 2015 (Sec. II-A) this is M10, which
+At the end of the charge window g (range 0) or gx (range 1) rises and hp_dis pulls vs from Vc to
+VSS, so the step reaches the shaper behind R_on. In Shen et al. 2015 (Sec. II-A) this is M10, which
 "discharges the stored energy, generating a current impulse". The level in each range goes as
 Vc^2 k / R_on, with a line PSD of 0.5 Vc^2 k / (16 pi^2 f^2 R_on Tb^2). Range 1's tau_p is twice
-range 0's, so range 1 needs about a quarter of range 0's R_on. We therefore split the device into a
-base segment on g, used in both ranges, and a range-1 segment on gx, held low in range 0. Both are
-separate instances without m, so each draws its own mismatch.
+range 0's, so range 1 needs about a quarter of range 0's R_on. The device is split into a base
+segment on g (108 um, about 6.8 ohm at tt), used in range 0, and a range-1 segment on gx (378 um,
+about 1.9 ohm), used in range 1. Each is held off in the other range: g is held low in range 1, so
+that the range-1 segment alone, timed by gx alone, discharges vs there (failure note "gx late in
+range 1"). Both are separate instances without m, so each draws its own mismatch.
 
 As g moves, the channel charge and gate-drain overlap of the discharge devices couple a step into vs
 (about 20 mV at tt for the base segment, against a Vc of about 50 mV at 1 Gpps). Half-size dummy
@@ -213,8 +224,9 @@ The macro's benches run hp_core as its extraction (`make pex`). The netlist is s
 extraction of the drawn core (`signoff extract signoff/hp_core.toml hp_core`, C only), passed
 through layout/merge_fingers.py, which merges every set of MOS fingers that share all four nets and
 every size into one instance with m = N. PSP scales the currents and charges of an instance by m,
-so the merged netlist simulates as the unmerged one, while ngspice evaluates far fewer devices (81
-instances for the 345 MOS fingers of the present core). The kit's mismatch model scales the threshold and mobility spread of an instance by
+so the merged netlist simulates as the unmerged one, while ngspice evaluates far fewer devices (84
+instances for the 363 MOS fingers of the present core). The kit's mismatch model scales the
+threshold and mobility spread of an instance by
 1/sqrt(m W L), as for N separate fingers. Its width and length offsets are taken once for all N
 fingers, which makes the merged device slightly pessimistic in mismatch. hp_core's own
 configuration (signoff/hp_core.toml) simulates the unmerged extraction, so both stay in use.
@@ -291,8 +303,9 @@ the same in every sample, so the sigma is not moved.
 
 bench/tau.sp lets the whole macro (hp_logic, hp_drv, hp_sw and hp_bank, loaded by hp_dis and
 hp_shaper) charge an empty bank once, at the lowest and at the top rate of the range. The pattern
-is 'single', one 1 bit after reset and then idle bits. Vc is vs at the moment g starts to rise
-(10 % of VDD), the end of the charge window. With Vc = Vdd (1 - exp(-(Tpc - dt)/tau_p)) and
+is 'single', one 1 bit after reset and then idle bits. Vc is vs at the moment the window's gate
+starts to rise (10 % of VDD), the end of the charge window: g in range 0 and gx in range 1, where g
+is held low. With Vc = Vdd (1 - exp(-(Tpc - dt)/tau_p)) and
 Tpc = Tb/4 at both rates,
 
     x     = -ln(1 - Vc/Vdd) = (Tpc - dt) / tau_p
@@ -301,7 +314,8 @@ Tpc = Tb/4 at both rates,
 
 The deck prints tau_ratio = tau_p / Tpc at the lowest rate (row >= 1.35), tau_ns, dt_ps, vc_lo_mv
 and vc_hi_mv. At the top rate it prints kick_mv, how far vs falls below 0 within 200 ps of g's
-falling edge (the same-sign feedthrough step), and kick_pct, kick_mv against vc_hi_mv (budget 8 %).
+falling edge (g or gx, as above; the same-sign feedthrough step), and kick_pct, kick_mv against
+vc_hi_mv (budget 8 %).
 The top rate runs at a 2 ps bound. The lowest rate runs at a 5 ps bound in range 1 and at 20 ps in
 range 0, where it reads the same vc_lo (436.29 mV at tt, both ways). In range 1 a 20 or 50 ps
 bound read vc_lo 0.4 mV higher and dt_ps 0.55 ps longer at tt.
@@ -505,6 +519,40 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   caught in 187 s), and `signoff run signoff/hp_core.toml` SIGNOFF OPEN (edge_term pending). The
   spec runs summed 14653 s (psd 7586, mc 2943, func 2272, tau 1061, tautop 627, energy 164), the
   tau fault's ten runs 958 s, and hp_core's runs 388 s, from the run folders' file times.
+
+- **Whole sign-off with g held in range 1.** `signoff run signoff/hatpulse.toml -j 5` with hp_core
+  as its merged extraction (g held low in range 1, hp_dis's base segment 108 um and range-1
+  segment 378 um, R_seg,0 and R_seg,1 at 5.0 squares, stage-1 NMOS 3.5 um, gx's stage-1 NMOS 6 um):
+  the rows took 2525 s of wall time, and both planted circuit faults were caught in 490 s more.
+  Met: function_tt (0 bits), psd_peak_max (-45.02 dBm/MHz, ff_cold, range 0, 1 Gpps), psd_peak_min
+  (-55.98, ss_hot, range 0, 100 Mpps), psd_spread (3.00 dB, ff_hot, range 0), band_width (at least
+  3.25 GHz), band_low_edge (at least 3.39 GHz), band_high_edge (at most 8.85 GHz), tau_ratio (at
+  least 1.47, ff_cold, range 1), psd_mismatch_sigma (0.104 dB), reject_2ghz (stretch) and both
+  top-rate mismatch rows (0.035 sigma/mean, 0.176 mV). Missed: function (16 bits, ss_hot, range 0
+  at 100 Mpps, whose pulse the func bench reads at -56.51 dBm/MHz) and energy_per_pulse (1.2878 pJ:
+  logic 0.196, driver 0.864, charge 0.227). The run's own verdict was SIGNOFF FAIL, because
+  signoff/pending still held rows for function_tt, psd_peak_min and psd_spread, which the run met;
+  they were removed after it. tau bench: dt_ps 49 / 32 at tt (range 0 / 1), 131 to 141 at ss in
+  range 0 with Vc at 1 Gpps 15 to 17 mV and the kick 16 to 17 %; VDD droop 0.61 to 0.88 % in range
+  0 and 1.22 to 1.70 % in range 1 (psd bench).
+
+  | bench | runs | run time (s) |
+  |---|---|---|
+  | psd | 10 | 6527 |
+  | mc | 30 | 2593 |
+  | func | 5 | 1962 |
+  | tau | 10 | 810 |
+  | tautop | 30 | 508 |
+  | energy | 1 | 175 |
+  | tau fault | 10 | 864 |
+  | function fault | 1 | 323 |
+
+  The spec runs sum to 12575 s and the faults' to 1187 s, 13762 s (229 min) in all, from the run
+  folders' file times. In the tau fault tau_ratio in range 1 read 1.12 at tt, 0.89 / 0.91 at
+  ff_cold / ff_hot and 1.38 / 1.43 at ss_cold / ss_hot; in the function fault function_tt read 55
+  bits. `signoff run signoff/hp_core.toml -j 2` at the same time: DRC clean, LVS matched, the
+  layout fault caught, core_discharge 79 to 144 ps, driver delays at most 262 / 287 ps (ss_cold),
+  edge_term 0.14 to 0.31 (pending); SIGNOFF OPEN.
 
 ## Failures and their fixes
 
@@ -1022,14 +1070,32 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   fell 55 ps and rose 84 ps after g. With the switch open in range 0 the capacitor still loaded g3
   through the junctions of its floating node, and g moved 10 ps later in range 0 as well. A load
   large enough for range 1 would move range 0 by tens of ps, so the trial stopped there.
-- **Fix:** open. At the rise a lag of 48 ps still lets the base segment (R_on about 9 ohm with
-  C_vs,1 about 4.6 pF, a 40 ps time constant) take most of vs before the range-1 segment joins, so
-  gx must meet g or lead it. What is left to try is a range-1 load on g that leaves range 0 alone
-  (a capacitor whose far plate a range-1 switch ties to VSS and a range-0 switch to the near
-  node), with gx's chain off g1.
+- **Trial, range-1 capacitors on g1:** two MOS capacitors on g1 whose gates are the static range
+  lines (NMOS, gate r1; PMOS, gate r1_n; channel ends on g1), so that their channels form only in
+  range 1. With 1 x 5 um (NMOS) and 1 x 9 um (PMOS) and stage 1's NMOS at 3.5 um, gx came -9 / +2.5
+  ps after g at tt and -12 / +26 ps at ss_hot (dbg deck, 500 ps window, extracted). On the whole
+  circuit with that core function_tt read 0 bits at tt, range 1's lines -52.0 to -49.9 dBm/MHz at
+  tt and -55.5 to -53.2 at ss_hot. But in range 0 g fell 17 ps later, the driver took ~38 fJ a
+  pulse more (dbg deck) and energy_per_pulse read 1.2396 pJ; and in range 1 the capacitors' channel
+  charge moved r1_n by -0.25 / +0.22 V through the logic's inv_1 (dbg deck), and r1_n also gates
+  hp_sw's range-1 select. A local inverter pair on the capacitors' gates held the port within
+  0.06 V, but with a stronger stage-1 NMOS (for range 0's window, below) the capacitors had to grow,
+  and g1 then did not finish its rise in a 500 ps window at ss_hot (gx's rise lag 110 to 130 ps).
+  Dropped.
+- **Fix:** g and gb are held low in range 1 (stage 2 is NOR2(g1, r1) and B1 NAND2(g1, r1_n)), and
+  hp_dis's range-1 segment discharges vs alone there, widened from 324 to 378 um so that its R_on
+  (~1.9 ohm) stays near the 1.8 ohm that both segments gave. gx then times hp_sw's range-1 switch
+  and the discharge alike, so its lag behind a is only latency. With g still in range 1 the
+  driver drew 2.57 pJ a pulse there; held, 1.94 pJ (dbg deck, 500 ps window, tt, extracted).
+  Range 1's levels with the first version of this fix (324 um alone, R_seg,1 6.4 squares): -52.8
+  to -50.7 dBm/MHz at tt and -56.6 to -53.9 at ss_hot, 0.6 dB under the floor at 50 Mpps, hence the
+  wider segment and the shorter R_seg,1 (note "Range 1 at ss_hot: the floor against the spread").
+  Figures of the whole sign-off are under "Records".
 - **Runs:** dbg deck at tt with `--at rng=1`, trials t42_15 to t42_17, extracted; the same deck on
   the gx-off-g1, gx-off-g2 and switched-load trials (scratch copy of the project with its own drawn
-  and extracted core, each redrawn and LVS-clean).
+  and extracted core, each redrawn and LVS-clean); for the capacitors and the fix, the dbg and drv
+  decks and `signoff sim` of psd, func and tau on scratch configurations whose hp_core leaf is each
+  trial's own drawn and extracted core (trials c0 to c14, p1 to p20).
 
 ### Driver rebalance for the drawn core, second attempt (adopted)
 - **What:** the present driver (block note "hp_drv") replaces the one whose window hung on a
@@ -1049,6 +1115,9 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 - **Runs:** `signoff run signoff/hp_core.toml --only drc,lvs,pex`; `signoff sim signoff/hp_core.toml
   drv|core|edge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with and without `--schematic`; tau at
   the five corners and energy at tt on the scratch configuration with hp_core as the extracted leaf.
+- **Later:** stage 1's NMOS, stage 2, B1 and gx's stage-1 NMOS changed when g was held low in range
+  1 (notes "gx late in range 1", "Range-0 window lost at ss_hot with a wider stage-1 NMOS" and
+  "Range 1 at ss_hot: the floor against the spread"); the present figures are in the block note.
 
 ### Function at ss_hot on the extracted core
 - **What:** func at ss_hot with hp_core as the extracted leaf read 48 bit errors. Range 0 at 1 Gpps
@@ -1063,7 +1132,52 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   the shaper behind its larger R_on. The previous driver, drawn and extracted the same way, reads
   Vc at 100 Mpps 301 mV at ss_hot (tau bench), 0.6 dB above the present one because its window was
   stretched, and gives no pulse at 1 Gpps there.
-- **Fix:** open. gx is to be brought onto g's timing first, then the 100 Mpps level at ss_hot run
-  again with a faster g rise.
+- **Fix:** range 1 by holding g low there (note "gx late in range 1"), range 0 by a wider base
+  segment (note "Range 0: the floor at ss_hot against the spread"); figures of the whole sign-off
+  under "Records".
 - **Run:** `signoff sim` of func at ss_hot on the scratch configuration with hp_core as the extracted
   leaf (post step `python3 -m hatpulse.func`).
+
+### Range-0 window lost at ss_hot with a wider stage-1 NMOS
+- **What:** with stage 1's NMOS at 5.5 um, range 0 at 1 Gpps, ss_hot read psd_peak -57.20 dBm/MHz
+  with its band at 5.24 to 9.02 GHz (the other rates 3.4 to 8.0 GHz), and with 6.5 um the PSD tool
+  refused the 1 Gpps file (its isolated pulse missed the 5 GHz line by -0.63 dB). The drv bench on
+  the core alone showed a 247 ps window at ss_hot and no sign of it.
+- **Cause:** a carries the wider NMOS gate. In the whole circuit a is the logic's rz_n (kit cells),
+  which at ss_hot then gave a low pulse of 208 ps that stopped at 0.096 V; g was low for 202 ps and
+  Vc at 1 Gpps was 12.8 mV (tau bench with its raw file written, range 0, ss_hot). The drv bench
+  drives a from a buffer chain stronger than the logic's output.
+- **Fix:** 3.5 um. The window at tt is ~15 ps shorter than with 2.5 um, and range 0 at ss_hot read
+  -55.98 to -53.60 dBm/MHz with the 1 Gpps line at -54.18 (psd, trial p17).
+- **Runs:** `signoff sim` of psd (range 0, ss_hot and tt) and of the tau deck with a raw file, on
+  scratch configurations with trials p9, p12 and p13 as the extracted leaf.
+
+### Range 1 at ss_hot: the floor against the spread
+- **What:** with hp_dis's range-1 segment alone on vs in range 1 (324 um, R_seg,1 6.4 squares),
+  range 1 at 50 Mpps, ss_hot read -56.63 dBm/MHz, under the -56 floor (trial p9). A shorter R_seg,1
+  (5.6 squares) with the segment at 378 um lifted it to -55.88, but the spread at ss_hot rose to
+  3.03 dB, over its row (trial p13); 432 um with 6.1 squares read -56.26 (trial p18).
+- **Cause:** as in range 0, a shorter tau_p lifts the top rate more than the lowest; and gx's window
+  outlasted a's by 118 ps at ss_hot against 72 ps at tt, which lifted 500 Mpps at ss_hot most
+  (dbg deck, range 1, extracted).
+- **Fix:** gx's stage-1 NMOS from 3.8 to 6 um shortens gx's window to 41 ps (tt) and 68 ps (ss_hot)
+  over a's, and range 1 at ss_hot read -56.02 to -54.46 dBm/MHz, spread 1.56 dB (trial p19, R_seg,1
+  5.6 squares). That room pays for R_seg,1 at 5.0 squares, which lifts 50 Mpps; figures of the whole
+  sign-off under "Records".
+- **Runs:** `signoff sim` of psd, range 1, at ss_hot and tt, trials p9, p13, p18, p19 and p20
+  (stage-1 NMOS 5 um: -55.98 to -53.72 at ss_hot) as the extracted leaf; dbg deck at tt and ss_hot.
+
+### Range 0: the floor at ss_hot against the spread
+- **What:** range 0 at 100 Mpps, ss_hot sat at -56.98 dBm/MHz on the extracted core (trial c12, the
+  range-1 capacitors), under the -56 floor. Shortening R_seg,0 from 5.47 to 4.6 squares lifted it
+  to -56.34, but at tt it lifted 500 Mpps by 1.43 dB and 100 Mpps by 0.59 dB, and the spread rose
+  to 3.13 dB (trial p13).
+- **Cause:** Vc/Tb at 100 Mpps is already bent by saturation (Tpc/tau_p about 0.38 at tt), so a
+  shorter tau_p lifts the top rates more than the lowest; the floor at ss_hot and the spread at tt
+  pull tau_p opposite ways.
+- **Fix:** a lift that is the same at every rate: hp_dis's base segment from 90 to 108 um (R_on
+  about 8.1 to 6.8 ohm), with R_seg,0 at 5.0 squares. Range 0 then read -51.31 to -48.74 dBm/MHz at
+  tt (spread 2.57 dB), -55.98 to -53.60 at ss_hot (2.38 dB) and -48.02 to -45.02 at ff_cold (2.99
+  dB) (psd, trial p17). Both rows hold by hundredths of a dB at ss_hot and ff_cold.
+- **Runs:** `signoff sim` of psd, range 0, at tt, ss_hot and ff_cold, trials c12, p1, p13 and p17
+  as the extracted leaf.
