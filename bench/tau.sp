@@ -38,7 +38,7 @@ tran 2p $&tstop 0 2p
 meas tran tgr_hi when v($gate)=$&v10 rise=1
 meas tran tgf_hi when v($gate)=$&v50 fall=1
 meas tran vc_hi find v(xdut.xcore.vs) at=$&tgr_hi
-* kick: how far vs dips below 0 just after g falls
+* kick: how far vs dips below 0 just after the window's gate falls
 let tk0 = tgf_hi - 20e-12
 let tk1 = tgf_hi + 200e-12
 meas tran vkick min v(xdut.xcore.vs) from=$&tk0 to=$&tk1

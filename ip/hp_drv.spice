@@ -38,8 +38,8 @@ xn4 g g3 VSS VSS sg13_lv_nmos w=12.0u l=0.13u ng=3
 * The splitter's other arm is B1 and the output stage: two stages, each at about twice the
 * fan-out of g's last three, so that gb follows g within 10 ps at every corner (extracted)
 * B1: NAND2 of g1 and r1_n, so that b1 is held high and gb low in range 1 with g.
-* PMOS 2.9 um: gb falls 0 to 6 ps after g rises (extracted, every corner), not before it, so
-* the dummy does not pull vs down before the discharge starts
+* PMOS 2.9 um: gb falls 0 to 6 ps after g rises (extracted, every corner; 0.3 ps before it at
+* ss_hot), so the dummy does not pull vs down before the discharge starts
 xbp1a b1 g1 VDD VDD sg13_lv_pmos w=2.9u l=0.13u ng=2
 * range gate PMOS: holds b1 high in range 1 (static)
 xbp1b b1 r1_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1

@@ -8,7 +8,7 @@ xs0 a0 r1 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8
 xp0 b0 g a0 VDD sg13_lv_pmos w=20u l=0.13u ng=5
 * R_seg,0: 1 um wide, 5.0 squares -> ~1.37 kohm with its heads (tt). 5.47 squares left range 0
 * at 100 Mpps, ss_hot under the floor on the extracted core (its wiring lengthens tau_p); 4.6
-* lifted 500 Mpps 1.4 dB and 100 Mpps 0.6 dB at tt, over the spread row
+* (trial p13) lifted 500 Mpps more than 100 Mpps at tt and broke the spread row
 xr0 b0 vs VSS rppd w=1u l=5.0u
 * ---- range-1 segment (selected when r1 = 1): narrower ----
 * select: 32 um, as in segment 0 (static, in series with the ~1.4 kohm resistor)

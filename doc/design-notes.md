@@ -74,13 +74,15 @@ be trimmed to zero, but it cost about 90 fJ a pulse more. A transmission gate as
 was slower at ss than the inverter it had to match, because each of its devices sees only half the
 supply as gate drive at mid-swing (failure notes below).
 
-The edges are asymmetric on purpose. g rises in about 55 ps (10-90 %, tt, extracted), so the
-discharge device turns on in a step. g falls in about 56 ps (82 ps at ss_hot) through the 12 um
-NMOS of stage 4 alone, because g3 rises fast. A slower fall lowers the kick but delays the moment
-at which hp_dis is off, and that delay is largest at ss, where the window is already the shortest.
-gb rises with g's fall and falls with g's rise. Its rise is trimmed 5 to 8 ps ahead of g's fall,
-where the kick of the whole circuit is least (6.5 % at tt against 8.3 % with gb on time), and its
-fall 3 to 9 ps after g's rise, so that the dummy never pulls vs down before the discharge starts.
+The edges are shaped on purpose. g rises in about 60 ps (10-90 %, tt, extracted; 87 ps at
+ss_hot), so the discharge device turns on in a step. g falls in about 61 ps (90 ps at ss_hot)
+through the 12 um NMOS of stage 4 alone, because g3 rises fast. A slower fall lowers the kick but
+delays the moment at which hp_dis is off, and that delay is largest at ss, where the window is
+already the shortest. gb rises with g's fall and falls with g's rise. Its rise is trimmed 1 to 4
+ps ahead of g's fall, on the side where the whole circuit's kick was least in an earlier trim (6.5 %
+at tt 8 ps ahead, against 8.3 % with gb on time), and its fall comes 0 to 6 ps after g's rise
+(0.3 ps before it at ss_hot), so that the dummy does not pull vs down before the discharge starts
+(dbg and drv decks, extracted).
 
 The window at g is stretched a little. g1 falls later than it rises (8 um PMOS, 3.5 um NMOS) and
 g2 rises later than it falls, which gives back what stage 4's fall takes. With a 2.5 um NMOS the
@@ -1170,8 +1172,9 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 ### Range 0: the floor at ss_hot against the spread
 - **What:** range 0 at 100 Mpps, ss_hot sat at -56.98 dBm/MHz on the extracted core (trial c12, the
   range-1 capacitors), under the -56 floor. Shortening R_seg,0 from 5.47 to 4.6 squares lifted it
-  to -56.34, but at tt it lifted 500 Mpps by 1.43 dB and 100 Mpps by 0.59 dB, and the spread rose
-  to 3.13 dB (trial p13).
+  to -56.34 (trial p1, otherwise c12's driver with a 7 um stage-1 PMOS). With the same resistor
+  and g held in range 1 (trial p13, so the driver differs too), 500 Mpps at tt rose 1.43 dB and
+  100 Mpps 0.59 dB over c12, and the spread reached 3.13 dB.
 - **Cause:** Vc/Tb at 100 Mpps is already bent by saturation (Tpc/tau_p about 0.38 at tt), so a
   shorter tau_p lifts the top rates more than the lowest; the floor at ss_hot and the spread at tt
   pull tau_p opposite ways.
