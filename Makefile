@@ -40,9 +40,12 @@ psd-r1-timed:
 crossings: pex
 	signoff run signoff/sweeps/crossings.toml
 
-## the core's layout, build/gds/hp_core.gds, drawn from the kit's PCells ($PYTHON_EXE has klayout)
+## the core's layout, build/gds/hp_core.gds, drawn from the kit's PCells ($PYTHON_EXE has klayout).
+## The kit's PCell library writes and deletes a preprocessed module under the temp folder by a
+## fixed name, so two layouts drawn at once (the faults' builds) break each other: each draw gets
+## its own TMPDIR.
 gds:
-	$(PYTHON_EXE) layout/hp_core.py
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/hp_core.py; rc=$$?; rm -rf $$tmp; exit $$rc
 
 ## the core's extraction as the macro's benches run it: signoff's extraction of the drawn core,
 ## with parallel identical MOS fingers merged (build/pex/hp_core.spice)

@@ -1140,6 +1140,19 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
 - **Run:** `signoff sim` of func at ss_hot on the scratch configuration with hp_core as the extracted
   leaf (post step `python3 -m hatpulse.func`).
 
+### Two fault builds drawing the core at once
+- **What:** `.ci/run` on a clean clone of 64ddcf7 failed: the gate fault's build step stopped in
+  `make gds` with FileNotFoundError on /tmp/via_stack_code_pre.py, so the fault counted as not
+  caught (SIGNOFF FAIL, exit 2). The same circuit's CI on ae88c03 had passed.
+- **Cause:** the kit's PCell library preprocesses a module into the temp folder under a fixed name
+  and deletes it after import; the two circuit faults build (and draw the core) at the same time,
+  and one draw deleted the other's file. Four draws started together: two of four failed with the
+  plain command.
+- **Fix:** `make gds` gives each draw its own TMPDIR (the library takes the folder from Python's
+  tempfile). Four draws started together, two with the fault patches applied: four of four passed.
+- **Run:** `.ci/run` on 64ddcf7 (clean clone, empty HOME); four concurrent `make gds` in scratch
+  copies, with and without the change.
+
 ### Range-0 window lost at ss_hot with a wider stage-1 NMOS
 - **What:** with stage 1's NMOS at 5.5 um, range 0 at 1 Gpps, ss_hot read psd_peak -57.20 dBm/MHz
   with its band at 5.24 to 9.02 GHz (the other rates 3.4 to 8.0 GHz), and with 6.5 um the PSD tool
