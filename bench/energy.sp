@@ -29,18 +29,25 @@ rant out 0 50
 .save v(VDD) i(vsup) i(vil) i(vid) i(via) v(out)
 .control
 tran 5p $&tstop 0 5p
-* total from the ideal source, shares at the macro pin's voltage
-let pvdd = -vnom * i(vsup)
-let pl = v(VDD) * i(vil)
-let pd = v(VDD) * i(vid)
-let pa = v(VDD) * i(via)
-meas tran etot integ pvdd from=$&tw0 to=$&tw1
-meas tran elog integ pl from=$&tw0 to=$&tw1
-meas tran edrv integ pd from=$&tw0 to=$&tw1
-meas tran echg integ pa from=$&tw0 to=$&tw1
-let pj_per_pulse = etot / 64 * 1e12
-let logic_pj = elog / 64 * 1e12
-let drv_pj = edrv / 64 * 1e12
-let charge_pj = echg / 64 * 1e12
-print pj_per_pulse logic_pj drv_pj charge_pj
+* meas integ stops quietly at the end of the data, so a run cut short would meter part of the
+* window: it prints no figure instead
+let tlast = time[length(time) - 1]
+if tlast < tw1
+  echo "energy: the run stopped at $&tlast s, before the window's end at $&tw1 s"
+else
+  * total from the ideal source, shares at the macro pin's voltage
+  let pvdd = -vnom * i(vsup)
+  let pl = v(VDD) * i(vil)
+  let pd = v(VDD) * i(vid)
+  let pa = v(VDD) * i(via)
+  meas tran etot integ pvdd from=$&tw0 to=$&tw1
+  meas tran elog integ pl from=$&tw0 to=$&tw1
+  meas tran edrv integ pd from=$&tw0 to=$&tw1
+  meas tran echg integ pa from=$&tw0 to=$&tw1
+  let pj_per_pulse = etot / 64 * 1e12
+  let logic_pj = elog / 64 * 1e12
+  let drv_pj = edrv / 64 * 1e12
+  let charge_pj = echg / 64 * 1e12
+  print pj_per_pulse logic_pj drv_pj charge_pj
+end
 .endc
