@@ -230,6 +230,30 @@ def assert_monocycle_band(fig, f_pk=5.5e9):
     assert fig["rej_2g_db"] == pytest.approx(-10 * np.log10(u2**2 * np.exp(1 - u2**2)), abs=0.1)
 
 
+def assert_twice_as_long_caught(tmp_path, rate, b, **kw):
+    """The tool on the monocycle at twice the time scale (peak at 2.75 GHz): its edges are
+    those of that pulse within 50 MHz, each more than 50 MHz off the 5.5 GHz pulse's, so
+    assert_monocycle_band refuses it."""
+    u_lo, u_hi = u_edges()
+    wide = Monocycle(5.5e9 / 2, 1e-15, 250e-12)
+    fig = psd.analyse_file(make_raw(tmp_path, "wide.raw", rate, b, wide, **kw))
+    assert fig["f_lo_ghz"] == pytest.approx(2.75 * u_lo, abs=0.05)
+    assert fig["f_hi_ghz"] == pytest.approx(2.75 * u_hi, abs=0.05)
+    assert abs(fig["f_lo_ghz"] - 5.5 * u_lo) > 0.05 and abs(fig["f_hi_ghz"] - 5.5 * u_hi) > 0.05
+    with pytest.raises(AssertionError):
+        assert_monocycle_band(fig)
+
+
+def test_band_monocycle_twice_as_long(tmp_path):
+    """The band check of test_band_monocycle without the blip, at 100 Mpps in PRBS5: the
+    5.5 GHz monocycle passes assert_monocycle_band and the same pulse at twice the time
+    scale does not."""
+    rate = 100e6
+    b = bits("prbs5_a", rate)
+    assert_monocycle_band(psd.analyse_file(make_raw(tmp_path, "band.raw", rate, b, mono())))
+    assert_twice_as_long_caught(tmp_path, rate, b)
+
+
 @pytest.mark.parametrize("order", [
     pytest.param("prbs5_a", marks=pytest.mark.xfail(strict=True, raises=psd.PsdError, reason=(
         "the blip comes after every clk rising edge whatever the data, so the lines hold "
@@ -243,9 +267,9 @@ def assert_monocycle_band(fig, f_pk=5.5e9):
 def test_band_monocycle(tmp_path, order):
     """Band of a 5.5 GHz monocycle at 100 Mpps, with a clock-feedthrough blip after every
     clk rising edge whatever the data, in a PRBS5 order and in 1010... (where a window
-    opened one bit off holds no pulse): the band figures of assert_monocycle_band. Teeth: a
-    pulse twice as long moves the edges by more than 50 MHz, and putting the periodic term
-    back into the pulse keeps the blip and misses by more than 50 MHz."""
+    opened one bit off holds no pulse): the band figures of assert_monocycle_band. Teeth: the
+    tool run on a pulse twice as long finds edges more than 50 MHz off, and putting the
+    periodic term back into the pulse keeps the blip and misses by more than 50 MHz."""
     p, rate, f_pk = mono(), 100e6, 5.5e9
     blip = Blip(20e-12, 0.3 * p.A, 40e-12)
     b = bits(order, rate) if order in ORDERS else [1, 0] * 36
@@ -259,7 +283,7 @@ def test_band_monocycle(tmp_path, order):
     assert ab["f_lo"] / 1e9 == pytest.approx(f_lo, abs=0.002)
     assert ab["f_hi"] / 1e9 == pytest.approx(f_hi, abs=0.002)
     # teeth: factor 2 in time scale
-    assert abs(f_lo / 2 - f_lo) > 0.05 and abs(f_hi / 2 - f_hi) > 0.05
+    assert_twice_as_long_caught(tmp_path, rate, b, common=blip)
     # teeth: the periodic term put back
     h, periodic, dt, tim = regressed(path)
     wrong = h.copy()
