@@ -11,7 +11,7 @@ xben en_s en vddb 0 hp_srcbuf
 .csparam tstop8={t0+nbits_func_prbs5*tb}
 .csparam tstop4={t0+nbits_func_prbs5_lead4_data*tb}
 .csparam tstop3={t0+nbits_func_prbs5_lead3_data*tb}
-.save v(out) v(clk) v(data) v(en)
+.save v(out) v(clk) v(data) v(en) v(rng)
 .control
 * no step bound: the measure needs each bit's energy, not the spectrum
 alterparam rng=0
@@ -19,21 +19,21 @@ alterparam tb=10n
 alterparam pat=3
 reset
 tran 50p $&tstop3
-write func_r0_0100.raw v(out) v(clk) v(data) v(en)
+write func_r0_0100.raw v(out) v(clk) v(data) v(en) v(rng)
 alterparam tb=1n
 alterparam pat=8
 reset
 tran 50p $&tstop8
-write func_r0_1000.raw v(out) v(clk) v(data) v(en)
+write func_r0_1000.raw v(out) v(clk) v(data) v(en) v(rng)
 alterparam rng=1
 alterparam tb=20n
 alterparam pat=3
 reset
 tran 50p $&tstop3
-write func_r1_0050.raw v(out) v(clk) v(data) v(en)
+write func_r1_0050.raw v(out) v(clk) v(data) v(en) v(rng)
 alterparam tb=2n
 alterparam pat=4
 reset
 tran 50p $&tstop4
-write func_r1_0500.raw v(out) v(clk) v(data) v(en)
+write func_r1_0500.raw v(out) v(clk) v(data) v(en) v(rng)
 .endc

@@ -217,7 +217,7 @@ N_RESET = 2     # bits sampled while the flop is held in reset: no pulse
 
 
 def transient(rate, bits, pulse, en=None, at="fall", common=None, extra=(), missing=(),
-              scale=None, n_edges=None, fine=2e-12):
+              scale=None, n_edges=None, fine=2e-12, rng=None):
     """Macro-pin waveforms as a dict name -> array (time first).
 
     bits[k] is sampled at clk rising edge k (r_k = T0 + k*Tb, edge midpoints), k = 0 ..
@@ -225,8 +225,8 @@ def transient(rate, bits, pulse, en=None, at="fall", common=None, extra=(), miss
     (or k in `extra`, and not in `missing`), pulse(t - t_ref) is added with t_ref = the
     clk falling edge of cycle k+1 (at="fall", the discharge) or rising edge k+1 (at="rise",
     the charge start). `common` is added after every clk rising edge whatever the data;
-    scale = {k: factor} scales bit k's pulse. The file ends 0.9*Tb after the last rising
-    edge.
+    scale = {k: factor} scales bit k's pulse. rng (0 or 1), when given, is held on v(rng).
+    The file ends 0.9*Tb after the last rising edge.
     """
     tb = 1.0 / rate
     th = tb / 4
@@ -282,7 +282,10 @@ def transient(rate, bits, pulse, en=None, at="fall", common=None, extra=(), miss
             a, b = r[k] + common.support[0], r[k] + common.support[1]
             i, j = np.searchsorted(t, [a, b])
             out[i:j] += common(t[i:j] - r[k])
-    return {"time": t, "v(out)": out, "v(clk)": clk, "v(data)": data, "v(en)": env}
+    vecs = {"time": t, "v(out)": out, "v(clk)": clk, "v(data)": data, "v(en)": env}
+    if rng is not None:
+        vecs["v(rng)"] = np.full_like(t, VDD * rng)
+    return vecs
 
 
 # ---------------------------------------------------------------- raw writer

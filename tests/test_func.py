@@ -1,9 +1,9 @@
 """hatpulse.func: the func bench's bit-error count on synthetic transients.
 
-Unless stated: PRBS5 order laid out as the stimulus generator does (the lead-in of the rate,
-two periods, 2 zeros), so the 62 bits of two whole periods (32 expected ones) are checked;
-each 1 bit's pulse is a 5.5 GHz monocycle 250 ps after its discharge edge, scaled so its
-line peak is -45 dBm/MHz at the run's rate.
+Unless stated: range 0, PRBS5 order laid out as the stimulus generator does (the lead-in of
+the rate, two periods, 2 zeros), so the 62 bits of two whole periods (32 expected ones) are
+checked; each 1 bit's pulse is a 5.5 GHz monocycle 250 ps after its discharge edge, scaled so
+its line peak is -45 dBm/MHz at the run's rate.
 """
 
 import numpy as np
@@ -13,11 +13,16 @@ from scipy.special import erfc
 
 from conftest import (ORDERS, Monocycle, amplitude_for, damage, lead_in, make_raw, parse,
                       pattern, run_cli, transient, write_raw)
-from hatpulse import func, psd
+from hatpulse import func
 from hatpulse.psd import PsdError
-from hatpulse.raw import read_tran
 
 ONES = 32
+
+# Earliest and latest latency of the extracted circuit by range, read by func over the five
+# corners (ff_cold 1 Gpps and ss_cold 100 Mpps in range 0, ff_cold 500 Mpps and ss_cold
+# 50 Mpps in range 1).
+ON_TIME = {0: (303e-12, 664e-12), 1: (406e-12, 934e-12)}
+RATES = {0: (100e6, 1e9), 1: (50e6, 500e6)}
 
 
 def bits(rate):
@@ -43,50 +48,44 @@ def first(rate, value, start=12, after=None):
 
 def run(tmp_path, name, rate, **kw):
     kw.setdefault("p", pulse(rate))
+    kw.setdefault("rng", 0)
     p = kw.pop("p")
     return func.check_file(make_raw(tmp_path, name, rate, kw.pop("bits", bits(rate)), p, **kw))
 
 
-def replaced_floor(path):
-    """The floor this measure replaced, written out: the mean pulse from the discharge edge
-    to the next clk rising edge (1 bits - 0 bits), zero-padded to Tb, through the line
-    formula; its peak line in dBm/MHz."""
-    t, out, clk, data, en = psd.signals(read_tran(path))
-    tim = psd.Timing(t, clk, data, en)
-    k = np.arange(tim.n_lead, len(tim.rise) - 2)
-    x = tim.x[k]
-    tau, n_max = psd.line_grid(tim.tb)
-    na = int(np.floor(np.min(tim.rise[k + 2] - tim.fall[k + 1]) / (tau[1] - tau[0]))) + 1
-    h = np.zeros_like(tau)
-    h[:na] = (psd.windows_mean(t, out, tim.fall[k + 1][x == 1], tau[:na])
-              - psd.windows_mean(t, out, tim.fall[k + 1][x == 0], tau[:na]))
-    g_abs = (tau[1] - tau[0]) * np.abs(np.fft.fft(h)[1:n_max + 1])
-    with np.errstate(divide="ignore"):
-        return float(psd.dbm(np.max(psd.line_power(g_abs, tim.tb))))
-
-
-def expected_latency(centre, rate):
-    """Latency the measure must find for a monocycle centred `centre` after the discharge
-    edge, written out from its closed form: the placements [lat, lat + Tb], lat from 0 to
-    Tb, that hold 99 % of its energy run from max(0, centre + v - Tb) to min(centre - v,
-    Tb), where a one-sided tail beyond v holds 1 %: for energy density (u/s)^2
-    exp(-u^2/s^2), the tail beyond a*s is a*exp(-a^2)/sqrt(pi) + erfc(a)/2."""
+def expected_placement(centre, rate):
+    """Window start the measure must place for a monocycle centred `centre` after the
+    discharge edge, written out from its closed form: the placements [w, w + Tb], w from 0 to
+    Tb, that hold 99 % of its energy run from max(0, centre + v - Tb) to min(centre - v, Tb),
+    where a one-sided tail beyond v holds 1 %: for energy density (u/s)^2 exp(-u^2/s^2), the
+    tail beyond a*s is a*exp(-a^2)/sqrt(pi) + erfc(a)/2."""
     s = 1 / (2 * np.pi * 5.5e9)
     a = brentq(lambda a: a * np.exp(-a**2) / np.sqrt(np.pi) + erfc(a) / 2 - 0.01, 0.5, 5)
     v = a * s
     return 0.5 * (max(0.0, centre + v - 1 / rate) + min(centre - v, 1 / rate))
 
 
+def assert_all_ones_wrong(r, rate):
+    """Late: every expected 1 checked is an error, the 0 bits none. The windows start at the
+    bound, so at 1 Gpps the last bit's window can pass the end of the run and drop out."""
+    assert r["late"]
+    assert len(r["k"]) >= 61 and r["ones"] >= ONES - 1
+    assert r["errors"] == r["ones"]
+    assert list(r["k"][r["err"]]) == [k for k in r["k"] if bits(rate)[k] == 1]
+
+
 @pytest.mark.parametrize("rate", [100e6, 1e9])
 def test_right_pulses_no_errors(tmp_path, rate):
     """The right train: 0 errors, 32 ones, floor_psd = the analytic line peak (0.1 dB), the
-    latency that of the closed form within 4 ps (about 90 ps)."""
+    latency the monocycle's centre (its energy is symmetric about it) within 1 ps, and the
+    windows placed as the closed form within 4 ps (about 90 ps)."""
     r = run(tmp_path, "ok.raw", rate)
     assert (r["errors"], r["ones"]) == (0, ONES)
     assert list(r["k"]) == list(checked(rate))
     assert r["rate_mpps"] == pytest.approx(rate / 1e6, rel=1e-6)
     assert r["floor_psd"] == pytest.approx(-45.0, abs=0.1)
-    assert r["latency_ps"] == pytest.approx(expected_latency(250e-12, rate) * 1e12, abs=4)
+    assert r["latency_ps"] == pytest.approx(250, abs=1)
+    assert r["offset"] == pytest.approx(expected_placement(250e-12, rate), abs=4e-12)
     assert not r["late"]
 
 
@@ -140,7 +139,7 @@ def test_energy_only_before_the_discharge(tmp_path, rate, delay):
     -45 dBm/MHz level: every 1 is an error, and so is every 0 followed by a 1, whose window
     (one bit period from its discharge edge) holds the next bit's kick. The windowed pulse
     is only the kick's tail past the discharge edge (none at 100 Mpps), so the latency is
-    0 and its line peak lies below -56 dBm/MHz. At 1 Gpps a 1 followed by a 1 holds the
+    under 10 ps and its line peak lies below -56 dBm/MHz. At 1 Gpps a 1 followed by a 1 holds the
     next kick too, more than half the mean 1-bit energy: only the floor catches it."""
     r = run(tmp_path, "kick.raw", rate, p=pulse(rate, delay=delay), at="rise")
     b = bits(rate)
@@ -158,42 +157,106 @@ def test_energy_only_before_the_discharge(tmp_path, rate, delay):
         assert np.all(r["energy"][one_one] > 0.5 * e1.mean())
 
 
-@pytest.mark.parametrize("rate, centre", [(1e9, 0.85e-9), (100e6, 8.5e-9)])
-def test_late_but_whole(tmp_path, rate, centre):
-    """Every pulse late but whole, at -52 dBm/MHz: at 1 Gpps centred 0.85 ns after its
-    discharge edge (the slow corners' driver latency), at 100 Mpps 8.5 ns after it, past
-    the next charge start. 0 errors, floor_psd the analytic line peak (0.1 dB), latency that
-    of the closed form within 4 ps and below half a bit. Teeth: the replaced floor, on
-    windows from the discharge edge to the next clk rising edge, reads below -56 dBm/MHz,
-    which made every 1 an error."""
-    p = pulse(rate, dbm=-52.0, delay=centre)
-    path = make_raw(tmp_path, "late.raw", rate, bits(rate), p)
-    r = func.check_file(path)
+@pytest.mark.parametrize("rng, rate", [(r, f) for r in RATES for f in RATES[r]])
+@pytest.mark.parametrize("end", [0, 1])
+def test_on_time_over_the_corners(tmp_path, rng, rate, end):
+    """The earliest and the latest latency of the circuit over the corners, at each rate of
+    the bench in its range: 0 errors, latency the pulse's centre within 1 ps."""
+    centre = ON_TIME[rng][end]
+    r = run(tmp_path, "corner.raw", rate, p=pulse(rate, delay=centre), rng=rng)
+    assert (r["errors"], r["ones"]) == (0, ONES)
+    assert r["latency_ps"] == pytest.approx(centre * 1e12, abs=1)
+    assert not r["late"]
+
+
+@pytest.mark.parametrize("rng, rate", [(r, f) for r in RATES for f in RATES[r]])
+def test_half_a_clock_late(tmp_path, rng, rate):
+    """The earliest pulse of the range, half a clock late, at each rate of the bench in its
+    range: every expected 1 is an error, the 0 bits none."""
+    centre = ON_TIME[rng][0] + 0.5 / rate
+    r = run(tmp_path, "half.raw", rate, p=pulse(rate, delay=centre), rng=rng)
+    assert r["latency_ps"] == pytest.approx(centre * 1e12, abs=1)
+    assert_all_ones_wrong(r, rate)
+
+
+@pytest.mark.parametrize("rate", [100e6, 1e9])
+def test_discharge_on_the_wrong_clock_edge(tmp_path, rate):
+    """The discharge on the next clk rising edge, 0.75 Tb after the right one, with the
+    earliest latency of range 0 after it: every expected 1 is an error."""
+    centre = 0.75 / rate + ON_TIME[0][0]
+    r = run(tmp_path, "edge.raw", rate, p=pulse(rate, delay=centre))
+    assert r["latency_ps"] == pytest.approx(centre * 1e12, abs=1)
+    assert_all_ones_wrong(r, rate)
+
+
+@pytest.mark.parametrize("rng, rate", [(r, f) for r in RATES for f in RATES[r]])
+def test_late_but_whole(tmp_path, rng, rate):
+    """Every pulse late but whole, centred 20 ps inside the range's bound, at -52 dBm/MHz:
+    0 errors, floor_psd the analytic line peak (0.1 dB). The same pulse 20 ps past the bound
+    makes every expected 1 an error."""
+    bound = func.LATENCY_MAX[rng]
+    r = run(tmp_path, "inside.raw", rate, p=pulse(rate, dbm=-52.0, delay=bound - 20e-12),
+            rng=rng)
     assert (r["errors"], r["ones"]) == (0, ONES)
     assert r["floor_psd"] == pytest.approx(-52.0, abs=0.1)
-    assert r["latency_ps"] == pytest.approx(expected_latency(centre, rate) * 1e12, abs=4)
-    assert r["latency_ps"] < 0.5e12 / rate and not r["late"]
-    assert replaced_floor(path) < -56
-    assert replaced_floor(make_raw(tmp_path, "ok.raw", rate, bits(rate),
-                                   pulse(rate, dbm=-52.0))) == pytest.approx(-52.0, abs=0.1)
+    assert r["latency_ps"] == pytest.approx((bound - 20e-12) * 1e12, abs=1)
+    assert not r["late"]
+    r = run(tmp_path, "past.raw", rate, p=pulse(rate, dbm=-52.0, delay=bound + 20e-12),
+            rng=rng)
+    assert_all_ones_wrong(r, rate)
+
+
+@pytest.mark.parametrize("rate, centre", [(1e9, 0.85e-9), (100e6, 8.5e-9)])
+def test_whole_but_later_than_the_circuit(tmp_path, rate, centre):
+    """Pulses that the measure once accepted as late but whole, 0.85 ns after the discharge
+    edge at 1 Gpps and 8.5 ns at 100 Mpps, lie past every latency the circuit reads over the
+    corners: every expected 1 is an error."""
+    r = run(tmp_path, "late.raw", rate, p=pulse(rate, dbm=-52.0, delay=centre))
+    assert r["latency_ps"] == pytest.approx(centre * 1e12, abs=1)
+    assert_all_ones_wrong(r, rate)
+
+
+def test_range_read_from_its_pin(tmp_path):
+    """The latest range-1 pulse counts with v(rng) high and is late with v(rng) low, where
+    range 0's bound holds."""
+    rate, centre = 500e6, ON_TIME[1][1]
+    assert centre > func.LATENCY_MAX[0]
+    r = run(tmp_path, "r1.raw", rate, p=pulse(rate, delay=centre), rng=1)
+    assert r["errors"] == 0
+    r = run(tmp_path, "r0.raw", rate, p=pulse(rate, delay=centre), rng=0)
+    assert_all_ones_wrong(r, rate)
+
+
+@pytest.mark.parametrize("big", ["first", "second"])
+def test_placement_takes_the_larger_pulse(big):
+    """Two monocycles 1.2 ns apart at 1 Gpps, one of four times the other's energy, in both
+    orders: the windows are placed on the larger (the closed form within 4 ps), and the
+    latency lies inside it."""
+    rate, dt, t_high = 1e9, 2e-12, 250e-12
+    u = np.arange(int(round(3e-9 / dt))) * dt - t_high
+    scale = {"first": (2.0, 1.0), "second": (1.0, 2.0)}[big]
+    centres = (250e-12, 1450e-12)
+    h = sum(k * Monocycle(5.5e9, 1e-15, c)(u) for k, c in zip(scale, centres))
+    centre = centres[0] if big == "first" else centres[1]
+    offset = func.placement(h, dt, t_high, 1 / rate)
+    assert offset == pytest.approx(expected_placement(centre, rate), abs=4e-12)
+    lat = func.latency(h, dt, t_high)
+    assert abs(lat - centre) < 100e-12
 
 
 @pytest.mark.parametrize("rate", [100e6, 1e9])
 def test_wrong_bit(tmp_path, rate):
     """A pulse in the wrong bit: one 1 bit's pulse emitted a bit late, into the next bit,
     a 0, makes exactly those two bits errors. Every pulse emitted a bit late puts the
-    latency past half a bit (the closed form's, within 4 ps): every expected 1 is an
-    error, the 0 bits none."""
+    latency (its centre, within 1 ps) past the bound: every expected 1 is an error, the 0
+    bits none."""
     k1 = first(rate, 1, after=0)
     r = run(tmp_path, "moved.raw", rate, missing=(k1,), extra=(k1 + 1,))
     assert sorted(r["k"][r["err"]]) == [k1, k1 + 1]
     centre = 250e-12 + 1 / rate
     r = run(tmp_path, "late.raw", rate, p=pulse(rate, delay=centre))
-    assert r["late"]
-    assert r["latency_ps"] == pytest.approx(expected_latency(centre, rate) * 1e12, abs=4)
-    assert r["latency_ps"] > 0.5e12 / rate
-    assert (r["errors"], r["ones"]) == (ONES, ONES)
-    assert list(r["k"][r["err"]]) == [k for k in r["k"] if bits(rate)[k] == 1]
+    assert r["latency_ps"] == pytest.approx(centre * 1e12, abs=1)
+    assert_all_ones_wrong(r, rate)
 
 
 def test_too_weak_train(tmp_path):
@@ -207,38 +270,64 @@ def test_too_weak_train(tmp_path):
 
 def test_cli_total_over_files(tmp_path):
     """CLI: rate_mpps, ones, errors, floor_psd, latency_ps per file in file order, then
-    bit_errors = the total (0 + 1 + 32)."""
-    files = [make_raw(tmp_path, "a.raw", 100e6, bits(100e6), pulse(100e6)),
-             make_raw(tmp_path, "b.raw", 1e9, bits(1e9), pulse(1e9),
+    bit_errors = the total (0 + 1 + 32 + 0)."""
+    files = [make_raw(tmp_path, "a.raw", 100e6, bits(100e6), pulse(100e6), rng=0),
+             make_raw(tmp_path, "b.raw", 1e9, bits(1e9), pulse(1e9), rng=0,
                       missing=(first(1e9, 1),)),
-             make_raw(tmp_path, "c.raw", 1e9, bits(1e9), pulse(1e9, dbm=-60.0), binary=False)]
+             make_raw(tmp_path, "c.raw", 1e9, bits(1e9), pulse(1e9, dbm=-60.0), rng=0,
+                      binary=False),
+             make_raw(tmp_path, "d.raw", 500e6, bits(500e6), pulse(500e6, delay=0.9e-9),
+                      rng=1)]
     rc, out, err = run_cli("hatpulse.func", *files)
     assert rc == 0, err
     got = parse(out)
-    assert [k for k, _ in got] == (["rate_mpps", "ones", "errors", "floor_psd", "latency_ps"] * 3
+    assert [k for k, _ in got] == (["rate_mpps", "ones", "errors", "floor_psd", "latency_ps"] * 4
                                    + ["bit_errors"])
-    assert [v for k, v in got if k == "errors"] == [0, 1, ONES]
-    assert [v for k, v in got if k == "rate_mpps"] == pytest.approx([100, 1000, 1000])
+    assert [v for k, v in got if k == "errors"] == [0, 1, ONES, 0]
+    assert [v for k, v in got if k == "rate_mpps"] == pytest.approx([100, 1000, 1000, 500])
+    assert [v for k, v in got if k == "latency_ps"] == pytest.approx([250, 250, 250, 900],
+                                                                      abs=1)
     assert got[-1] == ("bit_errors", 1 + ONES)
 
 
 @pytest.mark.parametrize("how", ["cut_data", "noise"])
 def test_garbled_input_fails(tmp_path, how):
-    good = make_raw(tmp_path, "g.raw", 1e9, bits(1e9), pulse(1e9))
+    good = make_raw(tmp_path, "g.raw", 1e9, bits(1e9), pulse(1e9), rng=0)
     bad = damage(good, how)
     rc, out, err = run_cli("hatpulse.func", good, bad)
     assert rc != 0 and out == "" and "g.raw." + how in err
 
 
 @pytest.mark.parametrize("case, what", [
-    ("all_disabled", "no expected 1 bits"),
+    ("no_rng", "no vector 'v(rng)'"),
+    ("rng_midway", "rng is not held at one level"),
+    ("rng_switches", "rng is not held at one level"),
+])
+def test_range_pin_refused(tmp_path, case, what):
+    """No v(rng), v(rng) at half the supply, or v(rng) that changes during the run: an
+    error exit naming the file, never bit_errors = 0."""
+    vecs = transient(1e9, bits(1e9), pulse(1e9), rng=0)
+    if case == "no_rng":
+        del vecs["v(rng)"]
+    elif case == "rng_midway":
+        vecs["v(rng)"] = np.full_like(vecs["time"], 0.6)
+    else:
+        vecs["v(rng)"] = np.where(vecs["time"] > 30e-9, 1.2, 0.0)
+    path = write_raw(tmp_path / (case + ".raw"), vecs)
+    rc, out, err = run_cli("hatpulse.func", path)
+    assert rc != 0 and out == "" and what in err and case + ".raw" in err
+
+
+@pytest.mark.parametrize("case, what", [
+    ("all_disabled", "need 1 and 0 bits"),
     ("flat_clk", "no clock edges"),
     ("missing_file", "cannot read"),
 ])
 def test_refuses(tmp_path, case, what):
     """No expected 1 bits, no clock or no file: an error exit, never bit_errors = 0."""
     b = bits(1e9)
-    vecs = transient(1e9, b, pulse(1e9), en=[0] * len(b) if case == "all_disabled" else None)
+    vecs = transient(1e9, b, pulse(1e9), en=[0] * len(b) if case == "all_disabled" else None,
+                     rng=0)
     if case == "flat_clk":
         vecs["v(clk)"] = np.full_like(vecs["time"], 1.2)
     path = write_raw(tmp_path / (case + ".raw"), vecs)
