@@ -80,7 +80,7 @@ def stand_in(t0, tb, big=True, ammeters=("vil", "vid", "via"), tstop=None):
         deck = [line for line in deck if not line.startswith(".csparam tstop")]
         deck.append(f".csparam tstop={tstop}")
     deck += [control_block(BENCH), ".end", ""]
-    return "\n".join(deck), ones
+    return "\n".join(deck)
 
 
 def share(pulse, count):
@@ -108,8 +108,7 @@ def test_window_is_one_period_of_the_pattern():
 
 def test_known_energy_per_pulse(tmp_path):
     t0, tb = timing()
-    deck, _ = stand_in(t0, tb)
-    figures = run_deck(tmp_path, deck, FIGURES)
+    figures = run_deck(tmp_path, stand_in(t0, tb), FIGURES)
     pulses, cycles = 64, 127
     logic, logic_src = share(LOGIC, cycles)
     drv, drv_src = share(DRV, pulses)
@@ -129,8 +128,8 @@ def test_known_energy_per_pulse(tmp_path):
 
 def test_energy_outside_the_window_does_not_count(tmp_path):
     t0, tb = timing()
-    with_big = run_deck(tmp_path, stand_in(t0, tb, big=True)[0], FIGURES)
-    without = run_deck(tmp_path, stand_in(t0, tb, big=False)[0], FIGURES)
+    with_big = run_deck(tmp_path, stand_in(t0, tb, big=True), FIGURES)
+    without = run_deck(tmp_path, stand_in(t0, tb, big=False), FIGURES)
     for name in FIGURES:
         assert with_big[name] == pytest.approx(without[name], rel=1e-4), name
 
@@ -139,8 +138,8 @@ def test_energy_outside_the_window_does_not_count(tmp_path):
 def test_missing_measure_gives_no_figure(tmp_path, case):
     t0, tb = timing()
     if case == "no_charge_meter":
-        deck, _ = stand_in(t0, tb, ammeters=("vil", "vid"))
+        deck = stand_in(t0, tb, ammeters=("vil", "vid"))
     else:
-        deck, _ = stand_in(t0, tb, tstop=t0 + 100 * tb)
+        deck = stand_in(t0, tb, tstop=t0 + 100 * tb)
     figures = run_deck(tmp_path, deck, FIGURES)
     assert not figures
