@@ -1,4 +1,4 @@
-"""Bit-error count of the func bench, on one-bit windows placed at the pulse's measured latency."""
+"""Bit-error count of the func bench, on one-bit windows placed on the pulse."""
 
 import sys
 
