@@ -47,11 +47,12 @@ crossings: pex
 gds:
 	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/hp_core.py; rc=$$?; rm -rf $$tmp; exit $$rc
 
-## the core's extraction as the macro's benches run it: signoff's extraction of the drawn core,
-## with parallel identical MOS fingers merged and the estimated resistance of the discharge loop
-## and the decap paths added as lumped resistors (build/pex/hp_core.spice)
+## the core's extraction as the benches run it: signoff's extraction of the drawn core, with
+## parallel identical MOS fingers merged and the estimated resistance of the discharge loop and
+## the decap paths added as lumped resistors (build/pex/hp_core.spice). signoff/hp_core.toml names
+## that file as the core's extraction, so the extraction here clears pex to get Magic's alone.
 pex: gds
-	signoff extract signoff/hp_core.toml hp_core
+	signoff extract signoff/hp_core.toml hp_core -D pex=
 	@mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/hp_core.spice build/pex/hp_core.merged.spice
 	$(PYTHON) layout/loop_resistors.py build/pex/hp_core.merged.spice build/pex/hp_core.spice
