@@ -1,10 +1,12 @@
-* mc: whole Hatpulse, 100 M pulses/s, range 0, PRBS5, psd_peak once per mismatch sample
+* mc: whole Hatpulse, 100 M pulses/s, range 0, psd_peak once per mismatch sample
 .include common.inc
-.include stim/prbs5.inc
+* Every 4-bit history once (16 bits, 8 ones) rather than a PRBS5 period. At 100 Mpps the pulse
+* has died out long before the next bit, so the short pattern reads the same psd_peak.
+.include stim/debruijn4.inc
 .param tb=10n tr=20p t0=100p rng=0
 vdsel data_s data_i 0
 ren en_i en {rpin}
-.csparam tstop={t0+nbits_prbs5*tb}
+.csparam tstop={t0+nbits_debruijn4*tb}
 .save v(out) v(clk) v(data) v(en)
 .control
 * no seed here, signoff draws each sample. No step bound either, because the step's bias on

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import Blip, transient
+from conftest import Blip, Monocycle, analytic_peak, transient
 from hatpulse import psd
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -31,6 +31,26 @@ def test_prbs5_known_start():
 def test_non_maximal_taps_fail():
     with pytest.raises(ValueError):
         gen.lfsr(4, (4, 2))  # x^4 + x^2 + 1 = (x^2 + x + 1)^2: period 6, not 15
+
+
+def test_debruijn_known_sequences():
+    # the Lyndon words of lengths dividing 4, in order: 0 0001 0011 01 0111 1
+    assert gen.debruijn(4) == [0, 0, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1]
+    assert gen.debruijn(3) == [0, 0, 0, 1, 0, 1, 1, 1]
+    assert gen.debruijn(1) == [0, 1]
+
+
+@pytest.mark.parametrize("order", [2, 3, 4, 5, 6])
+def test_debruijn_holds_every_word_once(order):
+    seq = gen.debruijn(order)
+    assert len(seq) == 2**order and sum(seq) == 2**(order - 1)
+    words = {tuple((seq + seq)[i:i + order]) for i in range(len(seq))}
+    assert len(words) == 2**order
+
+
+def test_debruijn_refuses_order_zero():
+    with pytest.raises(ValueError):
+        gen.debruijn(0)
 
 
 def test_files_on_disk_are_current():
@@ -69,7 +89,7 @@ def test_lead_in_matches_the_tools():
     assert seen == {("prbs7", r) for r in (1000, 500, 250)} | \
         {("prbs5", r) for r in (200, 100, 50)} | \
         {("func_prbs5", r) for r in (1000, 500, 100, 50)} | \
-        {("single", 500)}
+        {("debruijn4", 100), ("single", 500)}
 
 
 def test_mixed_leads_refused(monkeypatch):
@@ -85,7 +105,7 @@ def test_analysed_bits_are_whole_periods(name):
     a transient of these bits at the file's rate, are exactly that period."""
     kind, rates, nodes = gen.FILES[name]
     bits, en = gen.patterns()[name]
-    period = gen.prbs7() if kind == "prbs7" else gen.prbs5()
+    period = gen.prbs5() if kind == "func_prbs5" else gen.period_of(kind)
     lead, n = gen.lead_of(name), len(period)
     assert bits[:lead] == period[-lead:]
     assert bits[lead:lead + n] == period
@@ -113,6 +133,20 @@ def test_single_lead_in():
     assert bits == [0] * gen.lead_of("single") + [1, 0, 0, 0] and all(en)
 
 
+def test_mc_pattern_gives_the_psd_tool_a_known_peak():
+    """The mc bench's short pattern at 100 Mpps, with a known monocycle on each emitted bit,
+    is accepted by the PSD tool (enough windows, a regression that is not singular) and reads
+    the analytic line peak."""
+    bits, en = gen.patterns()["debruijn4"]
+    pulse = Monocycle(5.5e9, 2e-15, 0.3e-9)
+    vecs = transient(100e6, bits, pulse, en=en)
+    tim = psd.Timing(vecs["time"], vecs["v(clk)"], vecs["v(data)"], vecs["v(en)"])
+    assert len(tim.charged(tim.tb)) == psd.MIN_WINDOWS
+    fig = psd.analyse(vecs)
+    assert fig["psd_peak"] == pytest.approx(analytic_peak(pulse, 10e-9), abs=0.01)
+    assert fig["f_peak_ghz"] == pytest.approx(5.5, abs=0.05)
+
+
 def test_companions_drive_their_own_nodes():
     """A companion file drives only its data node, its en node where en moves, and its grid
     nodes, never clk_i, rst_i, data_i or en_i, so that it can sit beside a full pattern file."""
@@ -122,6 +156,7 @@ def test_companions_drive_their_own_nodes():
                    if line.startswith(("V", "B"))]
         grids = [gen.grid_node(nodes[0] if nodes else "data_i", r) for r in rates] \
             if max(rates) <= gen.GRID_MAX_RATE else []
+        grids += [gen.charge_grid_node(r) for r in gen.CHARGE_GRIDS.get(name, ())]
         if nodes is None:
             assert sorted(node for _, node in sources) == \
                 sorted(["clk_i", "data_i", "en_i", "rst_i"] + grids)
@@ -158,6 +193,57 @@ def test_grid_of_single_pulse():
     xs, ys = grid_of("single", 500)
     assert np.allclose(xs, [-1, 10e-9, 10.05e-9, 13.45e-9, 13.5e-9, 1], rtol=0, atol=1e-15)
     assert list(ys) == [0, 0, 1, 1, 0, 0]
+
+
+def charge_grid_of(rate):
+    """(x, y) table of the single pattern's charge grid at `rate`, x in s after t0."""
+    text = (ROOT / "bench/stim/single.inc").read_text()
+    node = gen.charge_grid_node(rate)
+    start = text.index("B%s %s 0 V = pwl(time - t0," % (node, node))
+    body = text[start:].split("pwl(time - t0,", 1)[1]
+    body = body[:body.index(")")].replace("\n+", " ")
+    values = [float(v) for v in body.split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("rate, tb", [(1000, 1e-9), (500, 2e-9), (100, 10e-9), (50, 20e-9)])
+def test_charge_grid_of_single_pulse(rate, tb):
+    # bit 4 charges in cycle 5: from its rising edge 5 tb after t0 to 1.5 ns past its falling
+    # edge, 5.25 tb after t0, with 50 ps ramps
+    xs, ys = charge_grid_of(rate)
+    a, b = 5 * tb, 5.25 * tb + 1.5e-9
+    assert np.allclose(xs, [-1, a, a + 50e-12, b - 50e-12, b, 1], rtol=0, atol=1e-15)
+    assert list(ys) == [0, 0, 1, 1, 0, 0]
+
+
+def test_tau_gate_rise_inside_the_charge_grid():
+    # the latest gate rise of the tau bench, 0.9 ns after the falling edge (ss_hot, range 1),
+    # lies in the flat top of the grid with room to spare; the charge start is in it too
+    for rate in gen.CHARGE_GRIDS["single"]:
+        tb = 1e-6 / rate
+        table = charge_grid_of(rate)
+        t = T0 + np.array([5 * tb + 60e-12, 5.25 * tb + 0.9e-9, 5.25 * tb + 1.4e-9])
+        assert np.all(grid_value(table, t) == 1), rate
+        assert grid_value(table, np.array([T0 + 5 * tb - 10e-12]))[0] == 0
+
+
+def test_charge_windows_merge_and_refuse_garbage():
+    tb = 1e-9
+    # two ones in a row at 1 Gpps: the first window runs past the second one's start
+    assert np.allclose(gen.charge_windows([0, 0, 1, 1, 0], [1] * 5, tb),
+                       [(3 * tb, 4.25 * tb + 1.5e-9)], rtol=0, atol=1e-18)
+    # a disabled bit has no window
+    assert gen.charge_windows([0, 0, 1, 0], [1, 1, 0, 1], tb) == []
+    with pytest.raises(ValueError, match="bit period"):
+        gen.charge_windows([0, 0, 1, 0], [1, 1, 1, 1], -1e-9)
+    with pytest.raises(ValueError, match="differ in length"):
+        gen.charge_windows([0, 0, 1, 0], [1, 1, 1], tb)
+
+
+def test_charge_grid_refused_in_a_companion(monkeypatch):
+    monkeypatch.setitem(gen.CHARGE_GRIDS, "prbs5_data", (100,))
+    with pytest.raises(ValueError, match="full pattern files only"):
+        gen.texts()
 
 
 def test_windows_apart_at_low_rate():

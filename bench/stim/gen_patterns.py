@@ -20,6 +20,12 @@ DISCHARGE_WINDOW = (-0.1e-9, 3.0e-9)
 WINDOW_RAMP = 50e-12
 GRID_MAX_RATE = 500    # Mpps; above it the windows cover every cycle, so no grid is written
 
+# Fine-step window of the tau bench, which reads vs and the window's gate where the charge
+# ends and the kick where it starts: from the ideal clk rising edge that starts the charge to
+# CHARGE_END after the falling edge that ends it. The gate rises 0.4 to 0.6 ns after that
+# edge at tt and 0.9 ns at ss_hot in range 1 (tau bench, extracted core).
+CHARGE_END = 1.5e-9
+
 HERE = pathlib.Path(__file__).resolve().parent
 
 # Pattern files: name -> (pattern, rates in Mpps, nodes). A full file (nodes None) drives
@@ -34,17 +40,21 @@ FILES = {
     # psd at 500 M and 250 M
     "prbs7_lead4_data": ("prbs7", (500,), ("data7_lead4_i", None)),
     "prbs7_lead3_data": ("prbs7", (250,), ("data7_lead3_i", None)),
-    # mc
-    "prbs5": ("prbs5", (100,), None),
     # psd at 200, 100 and 50 M
     "prbs5_data": ("prbs5", (200, 100, 50), ("data5_i", None)),
     # func
     "func_prbs5": ("func_prbs5", (1000,), None),
     "func_prbs5_lead4_data": ("func_prbs5", (500,), ("data_func_lead4_i", "en_func_lead4_i")),
     "func_prbs5_lead3_data": ("func_prbs5", (100, 50), ("data_func_lead3_i", "en_func_lead3_i")),
+    # mc: every 4-bit history once, far shorter than a PRBS5 period
+    "debruijn4": ("debruijn4", (100,), None),
     # tau: one charge of an empty bank at every rate, read by the deck itself
     "single": ("single", (500,), None),
 }
+
+# Files that also drive a charge-window grid (charge_grid_1000_i) at each rate the tau bench
+# runs them at. The windows hold one charge, so 1 Gpps has one too.
+CHARGE_GRIDS = {"single": (1000, 500, 100, 50)}
 
 
 def lead_bits(tb):
@@ -91,14 +101,43 @@ def prbs5():
     return lfsr(5, (5, 3))
 
 
+def debruijn(order):
+    """Binary de Bruijn sequence of `order`, in which every word of `order` bits occurs once
+    in a cycle: the Lyndon words whose length divides order, in lexicographic order, joined
+    (Fredricksen, Kessler and Maiorana). Lyndon words come from Duval's successor rule."""
+    if order < 1:
+        raise ValueError("order %r" % (order,))
+    out = []
+    word = [0]
+    while word:
+        if order % len(word) == 0:
+            out += word
+        n = len(word)
+        while len(word) < order:
+            word.append(word[-n])
+        while word and word[-1] == 1:
+            word.pop()
+        if word:
+            word[-1] = 1
+    return out
+
+
+def period_of(kind):
+    """One period of a periodic pattern."""
+    periods = {"prbs7": prbs7, "prbs5": prbs5, "debruijn4": lambda: debruijn(4)}
+    if kind not in periods:
+        raise ValueError("pattern %r has no period" % kind)
+    return periods[kind]()
+
+
 def pattern(kind, lead):
     """(bits, en) of pattern `kind` with `lead` lead-in bits, one entry a bit period.
 
-    The lead-in of a PRBS pattern is the last bits of its period, so the windows left
+    The lead-in of a periodic pattern is the last bits of its period, so the windows left
     after it are one whole period.
     """
-    if kind in ("prbs7", "prbs5"):
-        period = prbs7() if kind == "prbs7" else prbs5()
+    if kind in ("prbs7", "prbs5", "debruijn4"):
+        period = period_of(kind)
         bits = period[-lead:] + period + [0] * NFLUSH
         return bits, [1] * len(bits)
     if kind == "func_prbs5":
@@ -149,6 +188,22 @@ def windows(bits, en, tb):
     return found
 
 
+def charge_windows(bits, en, tb):
+    """Charge windows (start, end) in s after t0 at bit period tb: for each emitted bit k,
+    from the rising edge t0 + (k+1)*tb to CHARGE_END after the falling edge t0 + (k+5/4)*tb,
+    merged where they touch."""
+    if not tb > 0:
+        raise ValueError("bit period %r s" % tb)
+    found = []
+    for k in emitted(bits, en):
+        a, b = (k + 1.0) * tb, (k + 1.25) * tb + CHARGE_END
+        if found and a <= found[-1][1] + 2 * WINDOW_RAMP:
+            found[-1] = (found[-1][0], max(found[-1][1], b))
+        else:
+            found.append((a, b))
+    return found
+
+
 def grid_node(data_node, rate):
     """The grid node of a file at `rate`, named after its data node."""
     if not (data_node.startswith("data") and data_node.endswith("_i")):
@@ -170,7 +225,11 @@ def grid_lines(node, bits, en, rate):
     """
     if rate > GRID_MAX_RATE:
         raise ValueError("no step grid above %d Mpps (%r)" % (GRID_MAX_RATE, rate))
-    found = windows(bits, en, 1e-6 / rate)
+    return window_source(node, windows(bits, en, 1e-6 / rate))
+
+
+def window_source(node, found):
+    """B source at `node` that is 1 inside the windows `found` and 0 outside."""
     if not found:
         return ["B%s %s 0 V = 0" % (node, node)]
     points = ["-1, 0"]
@@ -191,6 +250,19 @@ def grid_block(name, data_node, bits, en):
         out.append("* grid at %d Mpps: the fine-step windows of the emitted pulses (kick and"
                    " discharge)" % rate)
         out += grid_lines(grid_node(data_node, rate), bits, en, rate)
+    return out
+
+
+def charge_grid_node(rate):
+    return "charge_grid_%04d_i" % rate
+
+
+def charge_grid_block(name, bits, en):
+    out = []
+    for rate in CHARGE_GRIDS.get(name, ()):
+        out.append("* charge grid at %d Mpps: from the charge's start to past the gate's rise"
+                   % rate)
+        out += window_source(charge_grid_node(rate), charge_windows(bits, en, 1e-6 / rate))
     return out
 
 
@@ -240,10 +312,11 @@ def render(name, bits, en, lead):
         raise ValueError("bits and en differ in length")
     out = ["* %s.inc: stimulus pattern '%s', %d bit periods." % (name, name, len(bits))]
     out += header(name, bits, en, lead)
+    grids = [grid_node("data_i", rate) for rate in FILES[name][1]] if gridded(name) else []
+    grids += [charge_grid_node(rate) for rate in CHARGE_GRIDS.get(name, ())]
     out += [
         "* Drives the ideal nodes clk_i, data_i, en_i, rst_i (buffer them with hp_srcbuf)%s"
-        % (",\n* and %s (step grids of hp_stepgrid)." % ", ".join(
-            grid_node("data_i", rate) for rate in FILES[name][1]) if gridded(name) else "."),
+        % (",\n* and %s (step grids of hp_stepgrid)." % ", ".join(grids) if grids else "."),
         "* clk: rises at t0 + k*tb and falls at t0 + (k + 1/4)*tb (50 % points)",
         "Vclk_i clk_i 0 PULSE(0 {vdd} {t0-0.5*tr} {tr} {tr} {0.25*tb-tr} {tb})",
         "* rst_i: low for cycles 0 and 1, released at the clk falling edge of cycle 1",
@@ -255,6 +328,7 @@ def render(name, bits, en, lead):
     out += pwl_at_falling_edges("Ven_i", "en_i", en)
     if gridded(name):
         out += grid_block(name, "data_i", bits, en)
+    out += charge_grid_block(name, bits, en)
     return "\n".join(out) + "\n"
 
 
@@ -285,6 +359,8 @@ def texts():
         nodes = FILES[name][2]
         if nodes is None:
             found[name + ".inc"] = render(name, bits, en, lead)
+        elif name in CHARGE_GRIDS:
+            raise ValueError("%s: charge grids are written into full pattern files only" % name)
         else:
             if nodes[1] is None and not all(en):
                 raise ValueError("%s: en moves but has no node of its own" % name)
