@@ -27,9 +27,10 @@ def gate(name, rise_after, rises=True):
     return f"v{name} {name} 0 pwl({points})"
 
 
-def stand_in(rng, tau_p, dt, kick, selected_rises=True):
+def stand_in(rng, tau_p, dt, kick, selected_rises=True, grid="1"):
     """The selected gate (g in range 0, gx in range 1) ends the window at tr10. The other one
-    rises 200 ps later in range 0 and never in range 1, where g is held low."""
+    rises 200 ps later in range 0 and never in range 1, where g is held low. grid_s, the
+    bench's step grid, is 1 where the step is fine; `grid` is its expression of time."""
     if rng == 0:
         gates = [gate("g", "0p", selected_rises), gate("gx", "200p")]
     else:
@@ -52,6 +53,7 @@ bvs vs 0 v = v(dip) + vdd*(1 - exp(-max(time - ts, 0)/tau_p))
 xcore core
 .ends macro
 xdut macro
+bgrid grid_s 0 v = {grid}
 .csparam tstop={{t0+8*tb}}
 .csparam r1sel={{rng}}
 .csparam vnom={{vdd}}
@@ -82,6 +84,22 @@ def test_known_tau_dt_and_kick(tmp_path, rng, tau_p, dt, kick):
     for name in ("tau_ratio", "tau_ns", "vc_lo_mv", "vc_hi_mv", "kick_mv", "kick_pct"):
         assert figures[name] == pytest.approx(want[name], rel=0.005), name
     assert figures["dt_ps"] == pytest.approx(want["dt_ps"], abs=1.0)
+
+
+@pytest.mark.parametrize("rng", [0, 1])
+def test_gate_rise_outside_the_step_grid_gives_no_figure(tmp_path, rng):
+    # the grid ends 1 ns after the gate's fall: past the top rate's rise, before the lowest's
+    grid = "time < tf + 1n ? 1 : 0"
+    figures = run_deck(tmp_path, stand_in(rng, 6e-9, 50e-12, 3e-3, grid=grid), FIGURES)
+    assert not figures
+
+
+@pytest.mark.parametrize("rng", [0, 1])
+def test_kick_outside_the_step_grid_gives_no_figure(tmp_path, rng):
+    # the grid starts after the gate's fall, so the kick's window is not all fine
+    grid = "time > tf + 100p ? 1 : 0"
+    figures = run_deck(tmp_path, stand_in(rng, 6e-9, 50e-12, 3e-3, grid=grid), FIGURES)
+    assert not figures
 
 
 @pytest.mark.parametrize("rng", [0, 1])
