@@ -11,16 +11,16 @@ xben en_s en vddb 0 hp_srcbuf
 * step grid of the same pattern and rate; 1 Gpps has none
 bgsel grid_s 0 v = {pat} > 5 ? 0 : ({pat} > 3.5 ? v(grid_func_lead4_0500_i)
 + : ({tb} < 15e-9 ? v(grid_func_lead3_0100_i) : v(grid_func_lead3_0050_i)))
-xgrid grid_s 0 hp_stepgrid
+xgrid grid_s 0 hp_stepgrid fg=18g
 .csparam tstop8={t0+nbits_func_prbs5*tb}
 .csparam tstop4={t0+nbits_func_prbs5_lead4_data*tb}
 .csparam tstop3={t0+nbits_func_prbs5_lead3_data*tb}
 .save v(out) v(clk) v(data) v(en) v(rng)
 .control
 * Step control as in the psd bench. The pulse's level decides the floor, so the step grid holds
-* the step near 5 ps through the kick and the discharge of every pulse below 1 Gpps, and
-* ngspice's error control with a 100 ps bound takes the idle time between. 1 Gpps runs on the
-* error control alone.
+* the step near 2.4 ps through the kick and the discharge of every pulse below 1 Gpps, and
+* ngspice's error control with a 100 ps bound takes the idle time between. 1 Gpps, whose level
+* sits well above the floor at every corner, runs on the error control alone.
 alterparam rng=0
 alterparam tb=10n
 alterparam pat=3

@@ -8,10 +8,10 @@
 * data: PRBS7 with 8, 4 or 3 lead-in bits (pat = 8, 4, 3) or PRBS5 (pat = 0); clk, en and rst
 * are the same in every file
 bdsel data_s 0 v = {pat} > 5 ? v(data_i) : ({pat} > 3.5 ? v(data7_lead4_i) : ({pat} > 2.5 ? v(data7_lead3_i) : v(data5_i)))
-* step grid of the same pattern and rate; 1 Gpps has none and runs at the plain 5 ps bound
+* step grid of the same pattern and rate; 1 Gpps has none and runs at a plain 2 ps bound
 bgsel grid_s 0 v = {pat} > 5 ? 0 : ({pat} > 3.5 ? v(grid7_lead4_0500_i) : ({pat} > 2.5 ? v(grid7_lead3_0250_i)
 + : ({tb} < 7.5e-9 ? v(grid5_0200_i) : ({tb} < 15e-9 ? v(grid5_0100_i) : v(grid5_0050_i)))))
-xgrid grid_s 0 hp_stepgrid
+xgrid grid_s 0 hp_stepgrid fg=18g
 ren en_i en {rpin}
 .csparam tstop8={t0+nbits_prbs7*tb}
 .csparam tstop4={t0+nbits_prbs7_lead4_data*tb}
@@ -23,15 +23,17 @@ ren en_i en {rpin}
 .csparam vnom={vdd}
 .save v(out) v(clk) v(data) v(en) v(VDD)
 .control
-* Step control. The step grid holds the step near 5 ps through the kick and the discharge of
-* every pulse, and ngspice's error control with a 100 ps bound takes the idle time between.
-* 1 Gpps, where the windows would cover every cycle, keeps the plain 5 ps bound
-* (doc/design-notes.md, "PSD step control").
+* Step control. The step grid (carriers at 18 GHz) holds the step near 2.4 ps through the kick
+* and the discharge of every pulse, and ngspice's error control with a 100 ps bound takes the
+* idle time between. 1 Gpps, where the windows would cover every cycle, runs at a plain 2 ps
+* bound. Both read psd_peak within 0.02 dB of a 1.5 ps bound at the rows' worst points, where
+* the 4.8 ps grid and the 5 ps bound read up to 0.23 dB off (doc/design-notes.md, "PSD step
+* control" and "PSD step error at the worst points").
 if r1sel < 0.5
   alterparam tb=1n
   alterparam pat=8
   reset
-  tran 5p $&tstop8 0 5p
+  tran 2p $&tstop8 0 2p
   write psd_1000.raw v(out) v(clk) v(data) v(en)
   meas tran vddmin_top min v(VDD) from=$&tlead8 to=$&tstop8
   let droop_pct = (vnom - vddmin_top) / vnom * 100

@@ -18,13 +18,14 @@ L1 a m 1n
 R1 m b 0.3
 .ends hp_bondwire
 
-* hp_stepgrid: holds the transient step near 5 ps where grid is 1 and leaves it to the error
-* control elsewhere. A PWL grid cannot do this, because ngspice cuts the step after every PWL
+* hp_stepgrid: holds the transient step near a fixed value where grid is 1 and leaves it to the
+* error control elsewhere. A PWL grid cannot do this, because ngspice cuts the step after every PWL
 * corner to a tenth of the corner spacing and drops to first order. Here three carriers 120
 * degrees apart set the truncation error. Their charge (10 fF at 1 V) stays at chgtol (1e-14 C),
 * so the tolerance is fixed and the step is nearly constant with few rejected steps. On 1 pF the
 * tolerance follows the charge and about a quarter of the steps are rejected. At reltol = 1e-4
-* and the default trtol, fg = 9 GHz gives 4.8 ps steps (at most 5.2 ps).
+* and the default trtol the step goes as 1/fg: 9 GHz gives 4.8 ps (at most 5.2 ps), 18 GHz
+* 2.4 ps (at most 2.5 ps) and 24 GHz 1.8 ps (at most 1.9 ps).
 .subckt hp_stepgrid grid VSS fg=9g
 b1 c1 VSS V = v(grid, VSS) * sin(2*pi*fg*time)
 b2 c2 VSS V = v(grid, VSS) * sin(2*pi*fg*time + 2*pi/3)
