@@ -3,7 +3,8 @@
 How each block and bench works and why it is sized as it is, then each design failure met while
 building the macro: what failed, its cause, its fix, and the run that showed it. Figures are from
 the schematic (ngspice, kit models, estimated wire loads) unless a line says "extracted", in which
-case they come from the drawn core (hp_core) extracted with capacitance only. Runs named
+case they come from the drawn core (hp_core) extracted with capacitance only, plus the lumped
+resistors that stand for the discharge loop's and the decap paths' metal (see hp_core). Runs named
 `signoff sim signoff/hatpulse.toml BENCH --corner C` are the project's benches run one at a time;
 "scratch" runs are exploratory decks that are not part of the repository.
 
@@ -206,8 +207,10 @@ m) resonate near the band centre, and C2 (series) couples m to the 50 ohm port. 
 in parallel with C_vs in range 0 and about 2.2 ohm in parallel with C_vs,1 in range 1. The values
 were chosen by a linear sweep (source R_on || C_vs, coil Q = 10, caps +-10 %) for the largest power
 share k with the -10 dB band of |G|^2 inside 3.6 to 10.1 GHz and at least 2.5 GHz wide in both
-ranges. The coil is a lumped model (L with series R, Q = 10 at 6.5 GHz) outside the drawn core,
-because the kit has no inductor model and extraction gives no inductance.
+ranges. The coil is a lumped model outside the drawn core, because the kit has no inductor model
+and extraction gives no inductance. Its series R (2.69 ohm) gives Q = 10 at 5.56 GHz, the peak of
+|G|^2 in range 0 at tt (shaper bench on the extracted core). Range 1 peaks at 5.40 GHz, where Q is
+9.7, so Q is never above 10 at either peak.
 
 ### hp_core
 
@@ -230,8 +233,21 @@ so the merged netlist simulates as the unmerged one, while ngspice evaluates far
 instances for the 363 MOS fingers of the present core). The kit's mismatch model scales the
 threshold and mobility spread of an instance by
 1/sqrt(m W L), as for N separate fingers. Its width and length offsets are taken once for all N
-fingers, which makes the merged device slightly pessimistic in mismatch. hp_core's own
-configuration (signoff/hp_core.toml) simulates the unmerged extraction, so both stay in use.
+fingers, which makes the merged device slightly pessimistic in mismatch.
+
+The extraction is capacitance only, so the metal, vias and contacts of the paths that carry large
+currents are estimated from the drawn geometry and added as lumped resistors by
+layout/loop_resistors.py, the last step of `make pex`. Its table gives each value with the pieces
+it comes from: 0.76 ohm in the range-0 discharge loop (in series with the base segment), 0.36 ohm
+in the range-1 loop, 1.60 ohm more in Ce1's return through the bank switch, and 10 to 15 ohm
+between the decap's ends and g's output stage. Each piece is counted by the power it dissipates at
+the path's current, so a strap fed evenly along its length counts a third of its end-to-end
+resistance. The 2-D sheets (TopMetal1 over the bank, the via stack over hp_dis, Metal3 and Metal4
+between hp_dis, the bank switch and the bank's strips) were solved on a 0.1 um grid of the drawn
+shapes. The sheet and cut resistances are the kit's (first section of the Magic tech file). The
+resistors are plain R with the temperature coefficient of the kit's Rparasitic, which signoff does
+not read in a project netlist. hp_core's own configuration (signoff/hp_core.toml) names the same
+file as its extraction, so the core's benches and the macro's run the same netlist.
 
 ### Shared bench and stimulus
 
@@ -271,10 +287,19 @@ period with en = 1, then 16 PRBS bits with en = 0. The lead-in is 8 bits at 1 Gp
 and 3 below, so that it lasts about 8 ns or more at every rate. The data and enable of the shorter
 lead-ins come from func_prbs5_lead4_data.inc and func_prbs5_lead3_data.inc, selected by {pat}.
 
-The post step (python3 -m hatpulse.func) places each bit's one-period window on the measured latency
-of the averaged pulse. It counts a 1 bit only if that window holds more than half the mean 1-bit
-energy, and a 0 or disabled bit with more as an error. Every 1 counts as an error when the windowed
-pulse's line level lies below -56 dBm/MHz. The total is func.bit_errors. The step is left to
+The post step (python3 -m hatpulse.func) recovers the isolated pulse by the PSD tool's regression
+and reads its latency, the time after the discharge edge (clk falling) by which half of the pulse's
+energy from that edge on has arrived. The energy is averaged over 100 ps first, so that the
+carrier's zeros leave no flat stretch for the median to slide along. Each bit's one-period window
+starts at the placement that holds the most of the pulse, never later than the range's latency
+bound. The bound is the latest latency of the five corners plus 10 % (740 ps in range 0, 1030 ps
+in range 1), and a pulse past it makes every 1 an error, because it came on a later clock edge.
+One bound cannot serve both ranges: range 1 reads 406 to 934 ps and range 0 303 to 664 ps, while
+the earliest range-0 pulse at 1 Gpps half a clock late would read 803 ps. The deck writes v(rng)
+into each raw file, so the measure knows which bound applies. A 1 bit counts only if its window
+holds more than half the mean 1-bit energy, and a 0 or disabled bit with more is an error. Every 1
+counts as an error when the windowed pulse's line level lies below -56 dBm/MHz. The total is
+func.bit_errors. The step is left to
 ngspice's error control, because the test needs each bit's energy to within a few per cent and not
 the spectrum.
 
@@ -329,18 +354,25 @@ from the macro's VDD pin through ammeters, VDDL for hp_logic, VDDD for hp_drv wi
 VDDA for hp_sw's charging path. The energy is taken from the ideal {vdd} source over one whole PRBS7
 period, the windows of bits 8 to 134 from clk rising edge 9 to 136 (127 bit periods, 64 ones), and
 divided by the 64 emitted pulses to give pj_per_pulse. The shares logic_pj, drv_pj and charge_pj
-are each taken at the macro pin's voltage.
+are each taken at the macro pin's voltage. ngspice's `meas integ` stops quietly at the last data
+point, so a run that ends before the window's end prints no figure at all.
 
 ### shaper bench
 
-bench/shaper.sp is a small-signal bench of hp_dis, hp_bank and hp_shaper at each range's discharge
-resistance. It feeds no row and only prints. The discharge step reaches the shaper as a Thevenin
-step Vc/(j 2 pi f) behind R_on, in parallel with the bank. The AC source sits in the source lead of
-hp_dis (its VSS port), with the segments that conduct in each range held on, so out / v(src) = H(f)
-and the output spectrum of a step Vc is |G(f)|^2 = Vc^2 |H|^2 / (2 pi f)^2. The available power of
-that step is (Vc / 2 pi f)^2 / (4 R_on), so the power share at the shaper's output is
-k(f) = 4 R_on |H(f)|^2 / 50. R_on is read from a copy of hp_dis biased the same way with 20 mV on
-vs. The bench prints these figures for range 0 and range 1 (suffix 0 or 1).
+bench/shaper.sp is a small-signal bench of the shaper driven by the drawn core. It feeds no row and
+only prints. hp_core (its extraction, in the macro's configuration) sits at rest with a high, so
+each range's discharge segment is on and vs is at 0 V. The shaper, the 10 fF wire of hatpulse_core
+and 50 ohm are on vs, and each range is its own copy with its own supply and bond wire. An AC
+current i is injected into vs, and Z(f) = v(out)/i.
+
+The discharge closes R_on across vs while vs holds Vc. That is a step -Vc/(j 2 pi f) behind R_on,
+or in Norton form a current -Vc/(j 2 pi f R_on) into vs with R_on in place. So the step's transfer
+is H(f) = Z(f)/R_on, a step Vc gives |G|^2 = Vc^2 |H|^2/(2 pi f)^2, and against the step's
+available power (Vc/2 pi f)^2/(4 R_on) the share delivered into 50 ohm is k = 4 |Z|^2/(50 R_on).
+R_on is the resistance at vs at 10 MHz, where the bank and C1 are open, so it holds the loop
+resistors too. vs carries the load that the whole circuit gives it: 3.11 pF in range 0 and
+4.56 pF in range 1 at rest (scratch AC run at 100 MHz without the shaper, before the loop
+resistors). The bench prints these figures for range 0 and range 1 (suffix 0 or 1).
 
 | figure | meaning |
 |---|---|
@@ -371,11 +403,24 @@ signoff/hp_core.toml, and the skews are printed at every corner.
 
 ### edge bench
 
-bench/edge.sp runs the core bench's window twice on the core alone. The first run charges the bank
-as usual and reads the peak output of the 1 Gpps pulse (pulse_mv). The second holds the charging
-path's supply VDDA at 0 V, so vs takes no charge and the output comes from the driver's edges alone
-(edge_mv). The peaks are taken over the window and the 2 ns after it. edge_ratio, their quotient, is
-the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a tenth.
+bench/edge.sp runs the core bench's window twice on the core alone, with VDDA joined to VDD as in
+the macro. The first run charges the bank as usual and reads the peak output of the 1 Gpps pulse
+over the window and the 2 ns after it (pulse_mv), and Vc at the instant g crosses 10 % of VDD rising
+(vc_mv, where the tau bench reads Vc). It also reads the peak output from the window's start to
+that instant (kick_mv), which holds the charge-start kick and the fast start of the charge ramp.
+
+The second run holds vs at 0 V with a bench switch (an ngspice sw element, 10 mohm closed, 1 Tohm
+open) from the quiet lead-in until that instant, then releases it. From then on the output comes
+from the discharge edge alone: the gate feedthrough of hp_dis and its dummy, the charge that hp_sw
+still passes while g rises through its threshold, and the charge on hp_sw's node between its switch
+and R_seg. edge_mv is that run's peak output over the same span, and edge_ratio = edge_mv / pulse_mv
+is the discharge-edge term. Its row in signoff/hp_core.toml keeps it under a tenth.
+
+hold_mv (vs while held) and switch_uv (the output over the switch's closing) show that the hold is
+tight and adds nothing of its own. With the switch open the charged run reads the same pulse as
+without it, to every printed digit (tt). Note that the figure is steep in the release instant,
+because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 14 % higher, and
+5 ps later 17 % lower.
 
 ## Records
 
@@ -1197,3 +1242,104 @@ the discharge-edge term, and its row in signoff/hp_core.toml keeps it under a te
   dB) (psd, trial p17). Both rows hold by hundredths of a dB at ss_hot and ff_cold.
 - **Runs:** `signoff sim` of psd, range 0, at tt, ss_hot and ff_cold, trials c12, p1, p13 and p17
   as the extracted leaf.
+
+### Shaper bench without hp_sw and the wiring
+- **What:** the shaper bench loaded vs with hp_dis and hp_bank only (2.39 pF), while the extracted
+  core puts about 3.1 pF on it.
+- **Cause:** the bench was written before the core was drawn.
+- **Fix:** the bench runs hp_core at rest with a current injected into vs ("shaper bench" above).
+  At tt k0 went from 0.374 to 0.351, fhi0 from 10.19 to 9.58 GHz, and k1 from 0.207 to 0.201.
+  R_on reads 5.56 / 1.59 ohm small-signal at 0 V, against 5.63 / 1.61 ohm at 20 mV before.
+- **Run:** `signoff sim signoff/hatpulse.toml shaper --corner tt` with both decks (coil at 3.1 ohm,
+  before the loop resistors).
+
+### Coil Q set at 6.5 GHz
+- **What:** the coil's series R of 3.1 ohm gave Q = 10 at 6.5 GHz, which is Q 8.7 at range 0's
+  5.56 GHz peak and 8.4 at range 1's 5.41 GHz peak.
+- **Cause:** R was set for the band centre, not for the pulse's peak.
+- **Fix:** R = 2 pi 5.56 GHz 0.77 nH / 10 = 2.69 ohm, from fpk0_ghz at tt. k0 went from 0.351 to
+  0.388 (+0.44 dB) and k1 from 0.201 to 0.230 (+0.59 dB). The shaper's own bands narrow to 3.93 to
+  9.30 GHz (range 0) and 4.16 to 8.32 GHz (range 1).
+- **Runs:** shaper at tt before and after, and `signoff run signoff/sweeps/crossings.toml` for the
+  shaper at the four crossed corners after.
+
+### Discharge-edge term with hp_sw switching
+- **What:** with hp_sw switching (vs held at 0 V until g crosses 10 % of VDD rising), edge_ratio
+  read 0.305 at tt, 0.478 at ss_hot and 0.197 at ff_cold on the extracted core (before the loop
+  resistors). The previous bench, with VDDA held at 0 V, read 0.189, 0.313 and 0.137. The row is
+  0.1.
+- **Cause:** the previous bench's peak at tt came at 0.66 ns, which is the charge-start kick as g
+  falls, and hp_sw never conducted in it. After the read instant hp_sw still conducts for about
+  19 ps while g climbs to about 0.5 V, and passes about 15 fC into vs (tt). Then the node between
+  its switch and R_seg (about 25 fF at 1.09 V) empties into vs through R_seg within about 80 ps,
+  another 27 fC. In all 42 fC comes after the read instant, against the 125 fC that the bank holds
+  then at 1 Gpps. It is about the same at every corner (37 to 46 fC), so its share grows as Vc
+  falls at ss. The gate feedthrough of hp_dis and its dummy alone (VDDA at 0 V, same hold) gives
+  0.09 to 0.14 of the pulse.
+- **Fix:** open. Turning hp_sw off ahead of hp_dis's turn-on would cut both parts. Moving R_seg to
+  the supply side would empty that node, but it brings the switch's drain junction and gate-drain
+  charge onto vs instead.
+- **Runs:** `signoff sim signoff/hp_core.toml edge --corner tt|ss_hot|ff_cold -j 2` with both
+  decks; scratch copies of the edge deck at the three corners, held with VDDA at 0 V and at VDD,
+  with raw files for the charge through R_seg.
+
+### func accepted a pulse on the wrong clock edge
+- **What:** the func measure accepted a whole pulse centred up to 0.9 Tb after its discharge edge
+  at 100 Mpps, so a discharge on the next clk rising edge passed.
+- **Cause:** the latency was the middle of the near-best window placements, bounded at half a bit
+  period (5 ns at 100 Mpps). That says where a window may start, not where the pulse is (171 to
+  273 ps at 100 Mpps for a pulse on time).
+- **Fix:** the energy-median latency with a bound for each range ("func bench" above). Tests: a
+  discharge on the wrong clock edge fails at 100 Mpps and 1 Gpps, a pulse half a clock late fails at
+  all four rates, a pulse 20 ps inside the bound counts and 20 ps past it fails. The planted gate
+  fault still reads 55 bits at tt (23 at range 0, 100 Mpps, 16 and 16 in range 1). Range 0 at
+  1 Gpps passes under that fault, because there its output comes from the charge-start edge 105 ps
+  after clk falling, which no latency bound can tell from a pulse on time; the other three rates
+  catch it.
+- **Runs:** `signoff sim signoff/hatpulse.toml func --corner C -j 2` at the five corners, with the
+  old and the new measure (before the coil and the loop resistors).
+
+### energy metered part of its window from a run cut short
+- **What:** fed a stand-in run that ended at 100 ns (window end 136.1 ns), the energy deck printed
+  pj_per_pulse 1.046 against 1.510 for the whole window, with no error.
+- **Cause:** ngspice's `meas integ` stops quietly at the last data point when `to=` lies past it.
+- **Fix:** the deck prints no figure when the run's last point is before the window's end.
+- **Runs:** tests/test_energy_measure.py (the run_ends_early case); energy at tt afterwards,
+  1.2878 pJ as before.
+
+### Discharge loop and decap paths simulated without their metal
+- **What:** the C-only extraction left out the discharge loop's metal, vias and contacts and the
+  decap's paths to the driver.
+- **Cause:** Magic's capacitance extraction, which the core's sign-off uses, gives no resistance.
+- **Fix:** the estimates in layout/loop_resistors.py ("hp_core" above): 0.76 ohm in range 0 and
+  0.36 ohm in range 1 (11 and 19 % of R_on), 1.60 ohm more in Ce1's return, and 10 to 15 ohm
+  between the decap and g's output stage. A scratch run of Magic's own RC extraction
+  (`parasitics = "rc"`, not committed) read 1.00 ohm (range 0) and 0.91 ohm (range 1 with Ce1's
+  branch) against our 0.76 and 0.73. Magic puts more in its device-terminal resistors (point
+  terminals at each finger), so our loop values may be up to about 30 % low. On the decap paths
+  the two agree within about 1 ohm. At tt, with the resistors, range 0's kick is 9.7 % of Vc
+  (7.8 % before), range 0's top-rate output falls 0.8 dB and range 1's 1.4 dB (Ce1 empties through
+  the switch's extra 1.6 ohm), and VDD at the macro swings from 1.128 to 1.242 V around range 1's
+  discharge (1.187 to 1.211 V before), because the decap sits about 1 ns of RC away from the output
+  stages. The redrawn core must widen the loop to at most 3 % of R_on and bring the decap beside
+  the output stages on wide straps.
+- **Runs:** `signoff sim` of tau and core at tt before and after; scratch copies of the tau deck
+  with raw files at the top rate; the scratch Magic RC extraction with a DC solve of its network.
+
+### signoff refused the kit's Rparasitic
+- **What:** the first tau run with the loop resistors stopped: "Xloop0 has 2 nodes, and Rparasitic
+  is not defined".
+- **Cause:** signoff does not read the kit's Rparasitic in a project netlist (listed in
+  signoff/pending as a tool item).
+- **Fix:** a plain R with the kit's Rparasitic temperature coefficient (tc1 = 3.53e-3; res_rpara is
+  1 at every corner).
+- **Run:** tau at tt with the loop resistors.
+
+### make pex broke once hp_core.toml named build/pex
+- **What:** "FAIL hp_core: extracted of hp_core: there is no file build/pex/hp_core.spice" on a
+  clean build.
+- **Cause:** `signoff extract` looks for the configured project netlist, which `make pex` has not
+  written yet.
+- **Fix:** signoff/hp_core.toml takes the netlist from a `[vars]` entry, and `make pex` extracts
+  with `-D pex=`, which gives Magic's own netlist to start from.
+- **Run:** `make pex` in a clean copy with the gate fault applied, before and after.
