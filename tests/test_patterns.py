@@ -86,8 +86,8 @@ def test_lead_in_matches_the_tools():
         assert f"*@ nlead {gen.lead_of(name)}\n" in text
         assert f"*@ nreset {psd.N_RESET}\n" in text
     # the rates each pattern runs at on the benches
-    assert seen == {("prbs7", r) for r in (1000, 500, 250)} | \
-        {("prbs5", r) for r in (200, 100, 50)} | \
+    assert seen == {("prbs7", 1000)} | \
+        {("prbs5", r) for r in (1000, 500, 250, 200, 100, 50)} | \
         {("func_prbs5", r) for r in (1000, 500, 100, 50)} | \
         {("debruijn4", 100), ("single", 500)}
 

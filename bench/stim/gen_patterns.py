@@ -35,13 +35,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 # rate (grid_0100_i, or grid5_0200_i beside data5_i). The lead-in of a file is that of its
 # rates, which must agree.
 FILES = {
-    # psd (range 0 at 1 G) and energy
+    # energy, and the clk, rst and en of psd
     "prbs7": ("prbs7", (1000,), None),
-    # psd at 500 M and 250 M
-    "prbs7_lead4_data": ("prbs7", (500,), ("data7_lead4_i", None)),
-    "prbs7_lead3_data": ("prbs7", (250,), ("data7_lead3_i", None)),
-    # psd at 200, 100 and 50 M
-    "prbs5_data": ("prbs5", (200, 100, 50), ("data5_i", None)),
+    # psd, with the lead-in of each rate
+    "prbs5_lead8_data": ("prbs5", (1000,), ("data5_lead8_i", None)),
+    "prbs5_lead4_data": ("prbs5", (500,), ("data5_lead4_i", None)),
+    "prbs5_data": ("prbs5", (250, 200, 100, 50), ("data5_i", None)),
     # func
     "func_prbs5": ("func_prbs5", (1000,), None),
     "func_prbs5_lead4_data": ("func_prbs5", (500,), ("data_func_lead4_i", "en_func_lead4_i")),
