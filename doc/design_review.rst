@@ -4,7 +4,8 @@ Hatpulse design review
 This table is the project's record of the findings against the Hatpulse plan: the review before
 design (F1 to F10), the three cases of the second review (C1 to C3), the plan's revisions after the
 first sign-off of the whole circuit at all five corners (R1 to R8) and the review of those revisions
-(V1 to V5). Each row gives the case that fails, the fix, the test or run that settles it and where
+(V1 to V5), then the revisions after the first sign-off on the extracted core (R9 to R15) and their
+review (W1 to W5). Each row gives the case that fails, the fix, the test or run that settles it and where
 it stands. Severity is high when a binding row of the specification fails, medium when one of the
 plan's budgets or margins fails, and low for a measurement or cost issue.
 
@@ -28,9 +29,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        shaper matches R_on to 50 ohm as a band-pass.
      - Shaper block bench at tt and ss_cold (k, band and 2 GHz rejection for each range),
        psd_peak_min at all corners.
-     - Bench built. k is 0.39 in range 0 and 0.22 in range 1 at tt (earlier sizing), so range 1 is
-       below the 0.3 budget (doc/design-notes.md). psd_peak_min is met at every corner on the
-       schematic, lowest -55.08 dBm/MHz (ss_hot, range 1, 500 Mpps).
+     - Bench built, now on the drawn core (vs loaded as the extraction loads it). k is 0.40 in
+       range 0 and 0.25 in range 1 at tt with the coil at Q = 10 at the pulse's peak and the loop
+       resistors, so range 1 is below the 0.3 budget (pending ``budget_shaper_k_range1``).
+       psd_peak_min is missed on the extracted core at the converged step, -56.078 dBm/MHz
+       (ss_hot, range 0, 100 Mpps; pending).
    * - F2
      - At 1 Gpps in range 0 the edge of g couples a fixed step into vs one Tpc ahead of the main
        step, against a Vc of only 35 to 50 mV, which moves the 1 Gpps line 4 to 5 dB away from the
@@ -40,9 +43,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        complements of g and gx with 5 ps of skew allowed, drive dummy NMOS of half size on vs, and
        g falls slowly (about 108 ps at tt).
      - Tau bench kick_mv and kick_pct at the highest rate of each range, psd_spread at all corners.
-     - Built. The kick is 6.0 % of Vc in range 0 and 1.6 % in range 1 at tt, and 11.6 % at
-       ss_cold in range 0, over the budget (pending ``budget_kick``). psd_spread is met at every
-       corner on the schematic, at most 2.56 dB (ss_hot, range 0).
+     - Built. On the extracted core with its loop resistors the kick is 9.7 % of Vc in range 0 and
+       2.2 % in range 1 at tt, and 19.5 % at ss_hot in range 0, over the budget (pending
+       ``budget_kick``). psd_spread is missed at the converged step, 3.059 dB (tt, range 0;
+       pending).
    * - F3
      - At 500 Mpps and 1 Gpps the model reads 1.0 to 1.7 dB above the circuit and fails
        model_agreement, because the charge window the circuit actually gets is 30 to 45 ps short
@@ -97,9 +101,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - PRBS7 is kept for the two highest rates of each range and PRBS5 serves the rest, and a
        single psd run of range 1 at tt is timed.
      - ``make psd-r1-timed``, CI wall time recorded.
-     - PRBS5 and PRBS7 split built. The range-1 psd run at tt took 1483 s wall at the 5 ps bound
-       and 758 s on the error control below 500 Mpps. The whole sign-off summed 17081 s of run
-       time (pending ``ci_cpu_time`` and ``ci_wall_time``). Records are in doc/design-notes.md.
+     - The split was built, then replaced by PRBS5 at every rate, which reads the top rates'
+       figures within 0.003 dB of PRBS7 (design notes, "PRBS7 at the top rates"). The range-1 psd
+       run at tt was timed (1483 s wall at the 5 ps bound on the schematic, 2001 s of CPU on the
+       first extraction). CI's CPU and wall time are recorded in doc/design-notes.md (pending
+       ``ci_cpu_time`` and ``ci_wall_time``).
    * - F8
      - At 1 Gpps the driver's edge charge, drawn over the 1 nH bond wire as charging starts, sags
        VDD and rings, and costs 0.3 to 0.6 dB of line level.
@@ -107,8 +113,9 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - The supply may droop at most 1 % while the bank charges at the highest rate, with a damped
        decap in hp_drv sized for the charge of one edge.
      - Psd bench droop_pct at the highest rate of each range, all corners.
-     - Printed per corner. Range 0 reads 0.66 to 0.93 % and holds. Range 1 reads 1.51 to 2.10 %,
-       over the 1 % budget (pending ``budget_droop_range1``).
+     - Printed per corner. With the decap paths' resistance in the core's netlist range 0 reads
+       1.07 to 3.27 % and range 1 3.53 to 8.74 %, over the 1 % budget (pending ``budget_droop``):
+       the decap sits 10 to 15 ohm of metal from g's output stage.
    * - F9
      - The driver's energy was estimated without the load of its own chain, and with it
        energy_per_pulse at 1 Gpps, range 0, tt, comes to about 1.1 pJ against the 1.2 pJ row,
@@ -170,11 +177,11 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Psd bench psd_peak for all corners, ranges and rates, with 1.5 dB to spare against each
        limit at schematic. Energy bench at tt, 1.05 pJ at schematic. Tau bench tau_ratio at
        ff_cold.
-     - Open on the extracted core. psd_peak is met, -55.98 to -45.02 dBm/MHz, but its lowest sits
-       0.02 dB inside the floor (ss_hot, range 0, 100 Mpps), and the energy is 1.2878 pJ against
-       the 1.2 pJ row and the 1.05 pJ margin (pending ``margin_psd_peak``,
-       ``hatpulse:spec:energy_per_pulse``, ``margin_energy``). tau_ratio at the fast corners is at
-       least 1.47 and holds its margin.
+     - Open on the extracted core. At the converged step with the loop resistors psd_peak reads
+       -56.078 to -45.122 dBm/MHz, under the floor at ss_hot, range 0, 100 Mpps, and the energy is
+       1.2821 pJ against the 1.2 pJ row and the 1.05 pJ margin (pending
+       ``hatpulse:spec:psd_peak_min``, ``margin_psd_peak``, ``hatpulse:spec:energy_per_pulse``,
+       ``margin_energy``). tau_ratio at the fast corners is at least 1.47 and holds its margin.
    * - R2
      - At 1 Gpps the charge window loses 57 ps at tt and 123 ps at ss_hot of its 250 ps, and the
        kick doubles from 6 % of Vc at tt to 12 % at ss, with 18 ps of skew from g to gb.
@@ -184,8 +191,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        matched in delay generates gb and gxb, each followed by a taper identical to that of g or
        gx.
      - Tau bench dt_ps and kick_pct at every corner, g to gb skew printed at ss_hot and ff_cold.
-     - Open. On the extracted core dt_ps reads 49 ps at tt and 35 to 141 ps over the corners in
-       range 0 (tau bench), against a spread of 30 ps, and the kick reaches 17 % at ss (pending
+     - Open. On the extracted core dt_ps reads 53 ps at tt and 40 to 146 ps over the corners in
+       range 0 (tau bench), against a spread of 30 ps, and the kick reaches 19.5 % at ss (pending
        ``dt_tracking``, ``budget_kick``). The phase splitter is built (V5).
    * - R3
      - At ss_hot in range 0, Vc/Tb predicts the 1 Gpps line 4.0 dB under the 100 Mpps line, but
@@ -196,10 +203,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        highest-rate pulse. It is included in the 2.5 dB spread budget and in the model.
      - Block run at each corner that starts from vs at 0 V and uses the driver's own edges,
        psd_spread at all corners.
-     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml): the edge term
-       is 0.14 to 0.31 of the 1 Gpps pulse on the extracted core, against 0.1 (pending
-       ``hp_core:spec:edge_term``). psd_spread is met on the extracted core, at most 3.00 dB
-       (ff_hot, range 0), without its 2.5 dB margin (pending ``margin_spread``).
+     - Open. The block run is the edge bench (bench/edge.sp, signoff/hp_core.toml), now with
+       hp_sw switching and the kick left out: the edge term is 0.209 to 0.483 of the 1 Gpps pulse
+       on the extracted core, against 0.1 (pending ``hp_core:spec:edge_term``). psd_spread is
+       missed at the converged step, 3.059 dB (tt, range 0; pending).
    * - R4
      - At ss_cold and ss_hot in range 0 the func bench counts 16 and 32 bit errors, because the
        driver's a to g delay of about 470 ps at ss_hot pushes the pulse past the energy window
@@ -211,11 +218,12 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
        error.
      - Func bench at every corner with its measure tests (late but complete pulse, pulse in
        another bit), driver a to g delay at ss_hot.
-     - Partly met. The windows follow the measured latency, with the tests
-       ``test_late_but_whole``, ``test_energy_only_before_the_discharge`` and ``test_wrong_bit``.
-       The a to g delay on the extracted core is at most 262 / 287 ps (start / end, ss_cold)
-       against 300 ps, and range 0 at 1 Gpps has no bit error at any corner. function misses on
-       the extracted core only at range 0, 100 Mpps, ss_hot (16 bits, pending).
+     - Partly met. The windows follow the measured latency, bounded by the corners' latency in
+       each range (R13), with the tests of a pulse late but inside the bound, a kick-only output,
+       a pulse in the wrong bit, a pulse half a clock late and a discharge on the wrong clock
+       edge. The a to g delay on the extracted core is at most 264 / 286 ps (start / end,
+       ss_cold) against 300 ps. function misses on the extracted core only at range 0, 100 Mpps,
+       ss_hot (16 bits, func's level -56.76 dBm/MHz; pending).
    * - R5
      - Above about 300 Mpps the band windows hold the neighbouring pulses, so a known monocycle's
        edges move 60 to 260 MHz at 1 Gpps with PRBS5, and a pulse arriving over 3 ns after the
@@ -255,11 +263,10 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - A timed psd run of range 1 on the extracted core, psd_peak compared with the 5 ps
        bound (within 0.1 dB), CPU-minutes of the sign-off run recorded.
      - Partly met. The core extracts to 378 devices, and its parallel fingers are merged into 84
-       instances for simulation (same figures to every printed digit on the core bench). psd holds
-       a 5 ps step only around each pulse below 1 Gpps (within 0.02 dB of the previous deck), the
-       static bench pins run on resistors, and the lead-in is a fixed time. The whole sign-off on
-       the extracted core summed 12575 s of run time for its rows, over 120 CPU-minutes (pending
-       ``ci_cpu_time``).
+       instances for simulation (same figures to every printed digit on the core bench). psd and
+       func hold a fine step only around each pulse below 1 Gpps, the static bench pins run on
+       resistors, and the lead-in is a fixed time. The CPU budget is now measured as R15 asks
+       (pending ``ci_cpu_time``).
    * - R8
      - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
        mismatch row is run at 100 Mpps, where the kick hardly matters, and cannot see a mismatch at
@@ -286,8 +293,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - The discharge-edge term is measured at each corner by the block run of R3, kept under a
        tenth of the highest-rate pulse and carried into the spread budget and the model.
      - The R3 block run at each corner, model_agreement.
-     - Open, as R3: the term is measured at each corner and is over a tenth. The model is not
-       built.
+     - Open, as R3: the term is measured at each corner with hp_sw switching and is over a tenth.
+       The model is not built.
    * - V3
      - Once every bench runs the extracted hp_core, a patch to ``ip/hp_sw.spice`` changes nothing,
        so the tau_ratio fault is caught nowhere, the gate fault leaves function_tt passing, and a
@@ -321,10 +328,115 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - g to gb skew on the driver block bench at ss_hot and ff_cold, tau bench kick_pct at every
        corner.
      - Partly met. gb splits off the driver's first stage through two stages and gxb the same off
-       gx's chain. The driver bench prints the g to gb skew at every corner: -3.5 to +5.6 ps on the
+       gx's chain. The driver bench prints the g to gb skew at every corner: -3.1 to +5.7 ps on the
        extracted core, against the 5 ps budget (pending ``budget_gate_skew``). The kick is at most
-       17.2 % (ss_cold, range 0, extracted core), where Vc at 1 Gpps is 17 mV (pending
+       19.5 % (ss_hot, range 0, extracted core), where Vc at 1 Gpps is 15 mV (pending
        ``budget_kick``).
+   * - R9
+     - The margins of the floor and the spread are smaller than the psd bench's step error: at a
+       2 ps step ss_hot, range 0, 100 Mpps reads under the floor and range 0 at ff_hot spreads
+       3.2 dB, while the sign-off reads -55.98 dBm/MHz and 3.00 dB, and func reads the floor point
+       0.53 dB under psd because its window leaves out the kick.
+     - high
+     - The worst point of every psd row is run at 2 and 1.5 ps and the sign-off's step control is
+       held within 0.05 dB of the 1.5 ps value there; the floor is judged on the lower of psd and
+       func; a row that the converged figures show missed is listed as missed.
+     - Scratch runs of the worst points at 2 and 1.5 ps (design notes, "PSD step error at the
+       worst points"), the whole sign-off at the new step control.
+     - Done. The previous control read up to 0.30 dB off (tt, range 0, 1 Gpps). The step grid at
+       18 GHz and a 2 ps bound at 1 Gpps, in psd and in func, read within 0.031 dB of 1.5 ps at
+       every worst point. The floor (-56.078 dBm/MHz in psd, -56.76 in func) and the spread
+       (3.059 dB at tt) are missed and listed as missed.
+   * - R10
+     - The level is placed by accidents at the corners: at ss the top rate reads 6 to 7 dB over
+       Vc/Tb, and only the large dt at ss cancels it.
+     - high
+     - The model budgets every term at every corner, the discharge-edge term and the kick are cut
+       at their source, then dt and tau_p are set from the budget.
+     - The model's term table, edge_term, kick_pct, psd at the converged step.
+     - Open. Not started; the model is not built.
+   * - R11
+     - The floor and the energy pull against each other: 1.288 pJ, and 1.2 dB of floor from R_on
+       costs 0.17 to 0.27 pJ.
+     - high
+     - One joint budget; free level first (the coil at Q = 10 at the pulse's peak); energy from the
+       logic, the gb arm and the parasitic on vs.
+     - Energy bench shares, the joint budget in the design notes.
+     - Open. The coil is at Q = 10 at 5.56 GHz (k +0.44 dB in range 0, +0.59 dB in range 1). The
+       energy reads 1.2821 pJ (pending).
+   * - R12
+     - The extraction is capacitance only, so the discharge loop's metal (about 0.8 ohm in range 0
+       and 0.3 ohm in range 1) and the decap's path to the driver are simulated nowhere.
+     - high
+     - The estimates go into the decks as lumped resistors beside the extraction now; the redrawn
+       core widens the loop to at most 3 % of R_on.
+     - layout/loop_resistors.py in ``make pex`` (tests/test_loop_resistors.py), tau and core
+       benches before and after, the whole sign-off with the resistors.
+     - First half done: 0.76 ohm (range 0), 0.36 ohm (range 1), 1.60 ohm in Ce1's return and 10
+       to 15 ohm on the decap's paths, in the netlist that every bench runs. The loop at 3 % of
+       R_on waits for the redrawn core (pending ``loop_resistance``).
+   * - R13
+     - Measures that pass a wrong circuit: func accepts a discharge on the wrong clock edge, the
+       edge bench leaves out hp_sw's channel charge, the shaper bench's vs lacks hp_sw and the
+       wiring, the coil is Q = 10 at 6.5 GHz, and one PSD test asserts arithmetic on constants.
+     - medium
+     - func's window bounded by the corners' latency, the edge term with hp_sw switching, the
+       shaper bench on the extracted core, the coil at Q = 10 at the peak, a PSD test that can
+       fail, tests of the tau and energy measures.
+     - tests/test_func.py (wrong clock edge, half a clock late), tests/test_edge_measure.py,
+       tests/test_psd.py (``test_band_monocycle_twice_as_long``), tests/test_tau_measure.py,
+       tests/test_energy_measure.py, the shaper bench at tt.
+     - Done. The planted gate fault is still caught (55 bits at tt).
+   * - R14
+     - The layout script is a general generator of 1,383 lines.
+     - low
+     - A short script that draws this core explicitly with its matching.
+     - DRC, LVS and the three faults on the redrawn core.
+     - Open. Not started.
+   * - R15
+     - The sum of the runs' wall times counts waiting, not CPU.
+     - low
+     - The budget of 120 CPU-minutes is the user plus system time of ``.ci/run``.
+     - ``.ci/run`` under /usr/bin/time on a clean clone.
+     - Measured (design notes, Records; pending ``ci_cpu_time`` while over budget).
+   * - W1
+     - dt held at 49 to 75 ps everywhere would spread ss_hot, range 0, 4.6 to 5.4 dB.
+     - high
+     - Budget the rate-dependent lifts and cut them at their source before dt is set.
+     - The model's term table, edge_term, kick_pct.
+     - Open, as R10.
+   * - W2
+     - The floor at ss_hot fails in both ranges once the loop's resistance is simulated, and func
+       reads 0.53 dB under psd.
+     - high
+     - Lumped loop resistors first; the floor judged on the lower of psd and func at the converged
+       step.
+     - psd and func at ss_hot with the resistors, step errors recorded.
+     - Confirmed: psd -56.078 and func -56.76 dBm/MHz in range 0 (100 Mpps), psd -55.774 and func
+       -55.80 in range 1 (50 Mpps), at the converged step with the resistors. Listed as missed.
+   * - W3
+     - Energy at most 1.15 pJ and +1.2 dB at the floor cannot both come from R_on.
+     - high
+     - One joint budget, free level first, energy from the logic, the gb arm and the parasitic on
+       vs.
+     - Energy bench shares, the joint budget.
+     - Open, as R11.
+   * - W4
+     - With margins set before the core is redrawn and the step error unmeasured, CI would call
+       floor and spread met while at 2 ps they miss.
+     - medium
+     - Honest figures first (R9, R12's resistors, R13, R15), then the model, the short layout
+       script with the loop widened, and the placement.
+     - The order of work.
+     - Followed: the figures are now converged and carry the loop resistance.
+   * - W5
+     - A fallback could let psd_peak_min and psd_spread rest in pending after they were met.
+     - medium
+     - A row that the converged figures show missed is listed as missed with that cause and met
+       again by the placement; only energy_per_pulse may take the fallback.
+     - signoff/pending.
+     - Done: psd_peak_min and psd_spread are listed as missed with the converged figures and the
+       cause.
 
 A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
 row at the five corners, with hp_core as its extraction), from ``signoff run signoff/hp_core.toml`` for the drawn core,

@@ -259,9 +259,11 @@ toggles en and keeps its buffer. VDD comes from {vdd} through the bond-wire mode
 by the 50 ohm antenna. The deck that includes it adds a pattern file (stim/*.inc) that drives clk_i,
 data_i, en_i and rst_i, sets .param tb, tr, t0 and rng, and picks the data that reaches the macro
 on data_s. A pattern file for rates up to 500 Mpps also holds a step grid for each of its rates
-(grid_0100_i in prbs5.inc, grid5_0200_i in prbs5_data.inc), a pwl() of time that is 1 through the
+(grid5_0200_i in prbs5_data.inc, grid5_lead4_0500_i in prbs5_lead4_data.inc), a pwl() of time that is 1 through the
 kick and discharge windows of every emitted pulse. hp_stepgrid turns it into a step bound ("PSD
-step control").
+step control"). single.inc also drives a charge grid for each rate of the tau and tautop benches
+(charge_grid_1000_i to charge_grid_0050_i), 1 from the clk rising edge that starts the one charge
+to 1.5 ns after the falling edge that ends it, and debruijn4.inc holds the mc bench's pattern.
 
 hp_srcbuf (bench/stim/sources.spice) gives an ideal PWL or PULSE edge the edge and source impedance
 of an on-chip logic net, as the macro sees in a system. Its supply VDDB is a clean bench supply at
@@ -299,32 +301,43 @@ the earliest range-0 pulse at 1 Gpps half a clock late would read 803 ps. The de
 into each raw file, so the measure knows which bound applies. A 1 bit counts only if its window
 holds more than half the mean 1-bit energy, and a 0 or disabled bit with more is an error. Every 1
 counts as an error when the windowed pulse's line level lies below -56 dBm/MHz. The total is
-func.bit_errors. The step is left to
-ngspice's error control, because the test needs each bit's energy to within a few per cent and not
-the spectrum.
+func.bit_errors. Below 1 Gpps the transients run on the psd bench's step control: the pattern
+files' grids hold the step near 2.4 ps through the kick and the discharge of every emitted pulse,
+and ngspice's error control with a 100 ps bound takes the time between. The floor is judged on the
+lower of psd and func, so func's level needs as fine a step as psd's ("PSD step error at the
+worst points"). 1 Gpps, whose level sits 2 dB or more above the floor at every corner, runs on the
+error control with a 50 ps bound. Disabled bits lie outside the grid, which is enough to see a
+stray pulse there.
 
 ### psd bench
 
-bench/psd.sp runs four rates per range. Range 0 runs 1000 and 500 Mpps with PRBS7 and 200 and
-100 Mpps with PRBS5. Range 1 runs 500 and 250 Mpps with PRBS7 and 100 and 50 Mpps with PRBS5. The
-lead-in before the analysed period lasts about 8 ns or more, with 8 bits at 1 Gpps (prbs7.inc), 4 at
-500 Mpps and 3 at 250 Mpps and below, and {pat} picks the data source. Each transient is written to
+bench/psd.sp runs four rates per range, range 0 at 1000, 500, 200 and 100 Mpps and range 1 at 500,
+250, 100 and 50 Mpps, each on one PRBS5 period. The lead-in before the analysed period lasts about
+8 ns or more, with 8 bits at 1 Gpps (prbs5_lead8_data.inc), 4 at 500 Mpps (prbs5_lead4_data.inc)
+and 3 at 250 Mpps and below (prbs5_data.inc), and {pat} picks the data source. clk, en and rst come
+from prbs7.inc, the energy bench's pattern. The top rates ran PRBS7 until the runs under "PRBS7 at
+the top rates" showed the same figures on PRBS5. Each transient is written to
 its own raw file, psd_<rate>.raw. The post step (python3 -m hatpulse.psd) prints psd_peak, the band
 (bw10_ghz, f_lo_ghz, f_hi_ghz) and rej_2g_db for every rate, then spread_db over the four. The deck
 itself prints droop_pct, the VDD droop at the macro pin at the range's top rate, taken as the
-minimum of v(VDD) after the lead-in against {vdd}. At 1 Gpps the step is bounded at 5 ps, about 33
+minimum of v(VDD) after the lead-in against {vdd}. At 1 Gpps the step is bounded at 2 ps, about 80
 points a period of the ~6 GHz ringing. At every other rate the pattern file's step grid (bgsel picks
-it by {pat} and {tb}) holds the step near 5 ps through the kick and the discharge of each pulse, and
-ngspice's error control with a 100 ps bound takes the idle time between ("PSD step control" below
-has the runs).
+it by {pat} and {tb}) holds the step near 2.4 ps through the kick and the discharge of each pulse,
+and ngspice's error control with a 100 ps bound takes the idle time between. Both read psd_peak
+within 0.03 dB of a 1.5 ps bound at every row's worst point ("PSD step control" and "PSD step error
+at the worst points" below have the runs).
 
 ### mc bench
 
-bench/mc.sp runs the whole macro at 100 Mpps, range 0, with PRBS5. signoff draws each mismatch
-sample (samples = 30 in the row, fixed seeds), so the deck holds no seed. The post step
-(python3 -m hatpulse.psd) prints psd_peak of the sample, and the row judges its sigma. The step is
-left to ngspice's error control. Its bias on psd_peak (about -0.1 dB against a 5 ps step at tt) is
-the same in every sample, so the sigma is not moved.
+bench/mc.sp runs the whole macro at 100 Mpps, range 0, on the debruijn4 pattern: a lead-in of 3
+bits, the 16-bit de Bruijn sequence of order 4 (every 4-bit history once, 8 ones), then 2 zeros.
+At 100 Mpps the pulse has died out long before the next bit, so its 16 windows read the same
+psd_peak as a PRBS5 period (within 0.0031 dB in every one of 30 samples, sigma 0.1042 against
+0.1046 dB), and each pair of bits occurs four times, which keeps the PSD tool's regression well
+posed. signoff draws each mismatch sample (samples = 30 in the row, fixed seeds), so the deck holds
+no seed. The post step (python3 -m hatpulse.psd) prints psd_peak of the sample, and the row judges
+its sigma. The step is left to ngspice's error control. Its bias on psd_peak (about -0.1 dB against
+a 5 ps step at tt) is the same in every sample, so the sigma is not moved.
 
 ### tau bench
 
@@ -343,9 +356,12 @@ The deck prints tau_ratio = tau_p / Tpc at the lowest rate (row >= 1.35), tau_ns
 and vc_hi_mv. At the top rate it prints kick_mv, how far vs falls below 0 within 200 ps of g's
 falling edge (g or gx, as above; the same-sign feedthrough step), and kick_pct, kick_mv against
 vc_hi_mv (budget 8 %).
-The top rate runs at a 2 ps bound. The lowest rate runs at a 5 ps bound in range 1 and at 20 ps in
-range 0, where it reads the same vc_lo (436.29 mV at tt, both ways). In range 1 a 20 or 50 ps
-bound read vc_lo 0.4 mV higher and dt_ps 0.55 ps longer at tt.
+Both rates run on the single pattern's charge grid. hp_stepgrid with 24 GHz carriers holds the
+step near 1.8 ps (at most 1.9 ps) from the clk rising edge that starts the charge to 1.5 ns after
+the falling edge that ends it, and ngspice's error control with a 100 ps bound takes the lead-in
+and the idle bits. The gate rises 0.4 to 0.6 ns after the falling edge at tt and 0.9 ns at ss_hot
+in range 1. The deck prints no figure when the gate's 10 % rise or the kick's span lies outside
+the grid. The tautop bench runs its one top-rate charge the same way.
 
 ### energy bench
 
@@ -734,7 +750,8 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
 - **What:** with ngspice's error control alone (median step 6-8 ps in the ringing) psd_peak read
   0.13 dB higher at tt, range 0, than with a 5 ps bound.
 - **Fix:** psd keeps the 5 ps bound where it pays (about 1.7 times the run time); mc and func, which
-  need no absolute spectrum, run on the error control alone.
+  need no absolute spectrum, run on the error control alone. func later moved to psd's step grid
+  below 1 Gpps, because the floor is judged on it too ("PSD step error at the worst points").
 - **Run:** `signoff sim signoff/hatpulse.toml psd --corner tt --at rng=0` with `tran 5p ... 0 5p`
   and with `tran 50p` / `tran 500p` (7.5 and 7.0 min against about 12 min).
 
@@ -1343,3 +1360,111 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
 - **Fix:** signoff/hp_core.toml takes the netlist from a `[vars]` entry, and `make pex` extracts
   with `-D pex=`, which gives Magic's own netlist to start from.
 - **Run:** `make pex` in a clean copy with the gate fault applied, before and after.
+
+### tau: a 5 ps step reads vc_lo low
+- **What:** the first step grid for tau held about 4.8 ps at the lowest rates (9 GHz carriers) and
+  1.8 ps at the top. Range 0's vc_lo then read 0.16 mV (tt), 0.20 mV (ss_hot) and 0.17 mV
+  (ff_cold) under the previous deck, and tau_ratio at ss_hot read 0.0028 higher.
+- **Cause:** the step inside the charge window. At tt, range 0, vc_lo read 380.57 mV at a 5 ps
+  bound, 380.68 at 20 ps and 380.66 at 2 ps. In range 1 it read 504.49 at 5 ps and 504.62 at 2 ps.
+  So a step near 5 ps reads about 0.1 mV low. The previous deck's range-1 figure carried that
+  error, and its 20 ps bound in range 0 happened to land near the converged figure.
+- **Fix:** 24 GHz carriers at every rate. The deck then agrees with the previous deck at a 2 ps bound
+  within 0.022 mV in vc_lo and 0.0001 in tau_ratio, at tt, ss_hot and ff_cold in both ranges, for
+  37 % of its run time (138 s against 369 s for the six runs). The planted tau fault still reads
+  tau_ratio 1.119 at tt and 0.893 at ff_cold in range 1.
+- **Runs:** `signoff sim signoff/hatpulse.toml tau --corner tt|ss_hot|ff_cold --at rng=0|1` on
+  scratch copies with each deck.
+
+### PSD step error at the worst points
+- **What:** with the previous step control (the 9 GHz grid, 4.8 ps, below 1 Gpps and a 5 ps bound at
+  1 Gpps) psd_peak read up to 0.23 dB away from a 1.5 ps bound at the rows' worst points, so the
+  floor and the spread were judged inside their numerical error. func's floor read 0.10 dB high at
+  the floor point on its 50 ps error control.
+- **Cause:** the step in the charge window's edges more than in the ringing. At 1 Gpps the window is
+  Tpc - dt = 250 - 145 ps at ss_hot, so a timing error of one picosecond in g's edges moves Vc by
+  about 1 % (0.08 dB), and the coarse step read the 1 Gpps line 0.23 dB low there. The error
+  converges as the step shrinks: the 2 ps and 1.5 ps bounds agree within 0.02 dB at every point.
+- **Fix:** the grid's carriers at 18 GHz (2.4 ps) below 1 Gpps and a 2 ps bound at 1 Gpps, in psd and
+  in func (func's 1 Gpps transient stays on the error control, 2 dB or more above the floor). Every
+  worst point then reads within 0.031 dB of the 1.5 ps bound. In the table, "previous" is the
+  previous control, "new" the present one, and each figure is psd_peak in dBm/MHz unless named.
+  The circuit is the present one (coil at Q = 10 at the peak, loop resistors).
+
+  | row, point | previous | 2 ps | 1.5 ps | new | new - 1.5 ps |
+  |---|---|---|---|---|---|
+  | psd_peak_min, range 0: ss_hot, 100 Mpps | -56.047 | -56.090 | -56.092 | -56.078 | +0.014 |
+  | same point, func's floor_psd | -56.674 | - | -56.771 | -56.759 | +0.012 |
+  | psd_peak_min, range 1: ss_hot, 50 Mpps (a) | -55.725 | -55.782 | -55.786 | -55.774 | +0.012 |
+  | same point, func's floor_psd (a) | -55.742 | - | -55.799 | -55.796 | +0.003 |
+  | psd_peak_max, range 0: ff_cold, 1 Gpps | -45.204 | -45.122 | -45.105 | -45.122 | -0.017 |
+  | psd_peak_max, range 1: ff_cold, 500 Mpps (b) | -46.447 | -46.641 | -46.656 | -46.625 | +0.031 |
+  | psd_spread, range 0: ff_hot, 1 Gpps | -46.802 | -46.707 | -46.691 | -46.707 | -0.016 |
+  | psd_spread, range 0: ff_hot, 100 Mpps | -49.685 | -49.774 | -49.781 | -49.763 | +0.018 |
+  | psd_spread, range 0, ff_hot: 1 Gpps less 100 Mpps (dB) | 2.883 | 3.067 | 3.090 | 3.056 | -0.034 |
+  | psd_spread, range 1: ff_cold, 50 Mpps (a) | -48.910 | -48.905 | -48.903 | -48.904 | -0.001 |
+  | psd_spread, range 0 (c): tt, 1 Gpps | -48.826 | - | -48.529 | -48.551 | -0.022 |
+  | psd_spread, range 0 (c): tt, 100 Mpps | -51.500 | - | -51.635 | -51.610 | +0.025 |
+  | psd_spread, range 0, tt: 1 Gpps less 100 Mpps (dB) | 2.674 | - | 3.106 | 3.059 | -0.047 |
+  | band_width: ss_hot, range 0, 1 Gpps, bw10 (GHz) | 3.094 | 3.086 | 3.087 | 3.086 | -0.001 |
+  | same point, psd_peak | -53.598 | -53.391 | -53.371 | -53.391 | -0.020 |
+  | band_high_edge: ff_cold, range 0, 200 Mpps, f_hi (GHz) | 8.742 | 8.750 | 8.750 | 8.749 | -0.001 |
+  | same point, psd_peak | -47.043 | -46.998 | -46.994 | -47.008 | -0.014 |
+  | band_low_edge: ss_hot, range 0, 100 Mpps, f_lo (GHz) | 3.429 | 3.438 | 3.438 | 3.440 | +0.001 |
+
+  (a) A uniform bound of 1.4 or 1.5 ps stopped with "timestep too small" at 685.09 ns in range 1
+  at 50 Mpps (and at 260.59 ns at 500 Mpps), on a clk falling edge where the clock's and the data's
+  corners meet. Every run of those two points was read up to 680 and 260 ns, the same windows for
+  each. Up to 680 ns the runs that finished read what their whole run reads, to 0.0001 dB.
+  (b) Read up to 260 ns, for the same reason. The previous control's figure moves 0.002 dB there
+  against its whole run (-46.445).
+  (c) With the new control the widest spread of range 0 is at tt, where the previous control had
+  read 1 Gpps 0.30 dB low; the 1.5 ps runs there came after the whole sign-off run.
+  At a 9 GHz grid func read the range-0 floor at -56.700 (0.071 dB high) and the range-1 floor at
+  -55.761, so func's grid is at 18 GHz too. A 13 GHz grid (3.3 ps) read 0.09 dB off at 500 Mpps in
+  range 1, and a 2.5 ps bound at 1 Gpps 0.042 dB off at ss_hot, too close to the 0.05 dB asked.
+- **Runs:** scratch decks of one psd rate each (build/scratch, from a generator kept outside the
+  repository) at the named corner, with the previous control, a uniform 2 ps and 1.5 ps bound and
+  the candidates (13 and 18 GHz grids, 2.5 and 2 ps at 1 Gpps); scratch func decks of one
+  transient likewise; the previous control's figures from `signoff sim signoff/hatpulse.toml psd
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 6` (4014 s of CPU, the ten runs), and func's from
+  `signoff sim ... func --corner ss_hot` with each deck. The 1.5 ps runs took 200 to 250 s of CPU at
+  1 Gpps, 450 to 480 s at 100 Mpps and 830 to 960 s at 50 Mpps, with up to eleven runs on the
+  8-core machine.
+
+### tautop on the charge grid
+- **What:** tautop ran its 8 ns at a plain 2 ps bound for each of its 30 samples.
+- **Fix:** the tau bench's charge grid (24 GHz carriers from the charge's start to 1.5 ns after its
+  end, error control elsewhere). top_rate_vc_mismatch read 0.035968 against 0.035970 sigma/mean
+  and top_rate_kick_mismatch 0.18842 against 0.18854 mV, for 196 s against 317 s of CPU.
+- **Runs:** `signoff sim signoff/hatpulse.toml tautop --corner tt -j 8` with each deck, on the
+  present circuit.
+
+### PRBS7 at the top rates
+- **What:** with the converged step, psd took 6352 s of the sign-off's 9856 s of run time, and
+  the top two rates of each range ran one PRBS7 period (137 and 133 bits) where the lower rates
+  ran one PRBS5 period (36 bits).
+- **Cause:** PRBS7 was chosen for the pulse's tail and the supply's history at the top rates. The
+  PSD tool's lines are the periodic mean of all windows over the share of ones, exact for pulses
+  that add, and the pulses at the top rates do not depend on the bits before them beyond what that
+  mean holds.
+- **Fix:** PRBS5 at every rate. Against the whole sign-off run's PRBS7 figures, at the same step
+  control, psd_peak moved by at most 0.0024 dB, the band edges by at most 0.003 GHz and rej_2g_db
+  by at most 0.025 dB, and droop_pct read the same at tt (2.07 % in range 0, 5.97 % in range 1).
+  A top-rate run takes 52 to 74 s of CPU against about 200 s.
+
+  | point | psd_peak, PRBS5 | PRBS5 less PRBS7 (dB) |
+  |---|---|---|
+  | tt, range 0, 1 Gpps | -48.551 | +0.0000 |
+  | tt, range 0, 500 Mpps | -49.325 | -0.0002 |
+  | tt, range 1, 500 Mpps | -50.050 | +0.0001 |
+  | tt, range 1, 250 Mpps | -49.663 | -0.0001 |
+  | ff_hot, range 0, 1 Gpps | -46.705 | +0.0024 |
+  | ss_hot, range 0, 1 Gpps | -53.390 | +0.0008 |
+  | ff_cold, range 0, 500 Mpps | -46.623 | +0.0000 |
+  | ff_cold, range 1, 500 Mpps | -46.623 | +0.0001 |
+
+- **Runs:** scratch decks of one rate each with PRBS5 patterns from the generator, against the
+  psd runs of `signoff run signoff/hatpulse.toml -j 8` on 837bb39; then `signoff sim
+  signoff/hatpulse.toml psd --corner tt -j 2` with the committed deck, 611 s of CPU for both
+  ranges, every figure within 0.002 dB of that run.
