@@ -9,8 +9,9 @@ ren en_i en {rpin}
 .csparam tstop={t0+nbits_debruijn4*tb}
 .save v(out) v(clk) v(data) v(en)
 .control
-* no seed here, signoff draws each sample. No step bound either, because the step's bias on
-* psd_peak is the same in every sample
-tran 50p $&tstop
+* No seed here, signoff draws each sample. The error control with a 100 ps bound is enough,
+* because the step's bias on psd_peak is the same in every sample: against 50 ps no sample moved
+* by more than 0.004 dB and the sigma by 0.0003 dB.
+tran 100p $&tstop
 write mc_0100.raw v(out) v(clk) v(data) v(en)
 .endc

@@ -336,8 +336,10 @@ psd_peak as a PRBS5 period (within 0.0031 dB in every one of 30 samples, sigma 0
 0.1046 dB), and each pair of bits occurs four times, which keeps the PSD tool's regression well
 posed. signoff draws each mismatch sample (samples = 30 in the row, fixed seeds), so the deck holds
 no seed. The post step (python3 -m hatpulse.psd) prints psd_peak of the sample, and the row judges
-its sigma. The step is left to ngspice's error control. Its bias on psd_peak (about -0.1 dB against
-a 5 ps step at tt) is the same in every sample, so the sigma is not moved.
+its sigma. The step is left to ngspice's error control with a 100 ps bound. Its bias on psd_peak
+(about -0.1 dB against a 5 ps step at tt) is the same in every sample, so the sigma is not moved:
+against a 50 ps bound no sample moved by more than 0.004 dB and the sigma read 0.1045 against
+0.1042 dB, for about a fifth less run time.
 
 ### tau bench
 
