@@ -619,6 +619,67 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
   layout fault caught, core_discharge 79 to 144 ps, driver delays at most 262 / 287 ps (ss_cold),
   edge_term 0.14 to 0.31 (pending); SIGNOFF OPEN.
 
+- **Step study at the rows' worst points (extracted core with its loop resistors).** Scratch decks
+  of one rate each, at the previous step control, 2 ps, 1.5 ps and the candidate controls, at the
+  corners of each row's worst point; the table and the runs are under "PSD step error at the worst
+  points".
+
+- **Bench cost of mc, tau, tautop and func (extracted core).** `signoff sim signoff/hatpulse.toml
+  BENCH --corner C` under /usr/bin/time, one or two runs at a time beside other simulations, so
+  the CPU times scatter by 10 to 20 %:
+
+  | bench | before (s of CPU) | after (s of CPU) | figures |
+  |---|---|---|---|
+  | mc, 30 samples, tt | 1652 (PRBS5 period) | 1060 (debruijn4), then 883 at a 100 ps bound (-j 6) | sigma 0.1046, 0.1042, 0.1045 dB |
+  | tau, six runs (tt, ss_hot, ff_cold, both ranges) | 369 | 138 (charge grid) | within 0.022 mV of a 2 ps bound |
+  | tautop, 30 samples, tt | 317 | 196 (charge grid) | 0.035970 / 0.035968 sigma/mean |
+  | func, tt / ss_hot | 249 / 246 (50 ps error control) | 316 / 332 (18 GHz grid) | floor within 0.012 dB of 1.5 ps |
+  | psd, tt, both ranges | about 1270 (PRBS7 at the top rates) | 611 (PRBS5) | within 0.002 dB |
+
+- **Whole sign-off at the converged step (extracted).** `signoff run signoff/hatpulse.toml -j 8`
+  on 837bb39 (PRBS7 at the top rates) took 9549 s user and 32 s system time in 1550 s of wall
+  time, and on fb33a54 (PRBS5 at every rate) 7772 s user and 30 s system in 1294 s, every row at
+  the five corners, 30 mismatch samples and both circuit faults. The second is README.md's
+  extracted column. Its runs' times, from the run folders' file times with eight runs at a time:
+
+  | bench | runs | run time (s), 837bb39 | run time (s), fb33a54 |
+  |---|---|---|---|
+  | psd | 10 | 6352 | 3689 |
+  | func | 5 | 1602 | 1970 |
+  | mc | 30 | 936 | 1105 |
+  | tau | 10 | 203 | 277 |
+  | tautop | 30 | 171 | 253 |
+  | energy | 1 | 102 | 120 |
+  | tau fault | 10 | 180 | 258 |
+  | gate fault (func at tt) | 1 | 309 | 346 |
+
+  The decks that did not change (func, mc, tau) took 10 to 40 % longer in the second run, with
+  only a few short benches beside it, so the file times scatter by that much and the cause was
+  not traced. Met: function_tt,
+  psd_peak_max (-45.121 dBm/MHz, ff_cold, range 0, 1 Gpps), band_width (3.084 GHz), band_low_edge
+  (3.440 GHz), band_high_edge (8.749 GHz), psd_mismatch_sigma (0.1042 dB), tau_ratio (1.473,
+  ff_cold, range 1), reject_2ghz (stretch, 20.4 dB) and both top-rate mismatch rows. Missed:
+  psd_peak_min (-56.078, ss_hot, range 0, 100 Mpps), psd_spread (3.059 dB, tt, range 0),
+  function (16 bits, ss_hot, range 0, 100 Mpps) and energy_per_pulse (1.2821 pJ). Both faults
+  caught (tau_ratio 1.12 at tt in range 1, function_tt 55 bits).
+
+- **Drawn core, own sign-off (extracted, loop resistors).** `signoff run signoff/hp_core.toml -j 3`
+  on 837bb39: DRC clean, LVS matched, the layout fault caught, core_discharge 89 to 152 ps, driver
+  delays at most 264 / 286 ps (ss_cold), edge_term 0.209 to 0.483 (pending); SIGNOFF OPEN in 47 s
+  of wall time and 109 s of CPU, against 254 s of CPU for its spec runs on Magic's unmerged
+  extraction before.
+
+- **Crossed corners on the present circuit (extracted, loop resistors).** `make crossings`
+  (`signoff run signoff/sweeps/crossings.toml -j 3`) on 837bb39: SIGNOFF PASS, 213 s of CPU in 76 s.
+  Nothing missed, so no case became a row of hatpulse.toml.
+
+  | corner | tau_ratio (range 0 / 1) | dt_ps (range 0 / 1) | kick_pct (range 0 / 1) | core t_dis_ps | shaper band, range 0 (GHz) | shaper band, range 1 (GHz) |
+  |---|---|---|---|---|---|---|
+  | ss_cold_hv | 2.93 / 2.09 | 54 / 60 | 9.3 / 3.2 | 106 | 3.73 to 9.07 | 3.94 to 8.11 |
+  | ff_hot_lv | 2.20 / 1.54 | 59 / 67 | 9.3 / 3.0 | 119 | 4.15 to 9.49 | 4.35 to 8.75 |
+  | ss_bcs | 2.32 / 1.66 | 136 / 71 | 14.7 / 1.0 | 135 | 4.15 to 9.42 | 4.34 to 8.78 |
+  | ff_wcs | 2.82 / 2.01 | 40 / 46 | 9.9 / 4.1 | 101 | 3.73 to 9.09 | 3.93 to 8.11 |
+
 ## Failures and their fixes
 
 ### Feedthrough kick far above the plan's estimate (F2)
@@ -1470,3 +1531,24 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
   psd runs of `signoff run signoff/hatpulse.toml -j 8` on 837bb39; then `signoff sim
   signoff/hatpulse.toml psd --corner tt -j 2` with the committed deck, 611 s of CPU for both
   ranges, every figure within 0.002 dB of that run.
+
+### Sign-off over its 120 CPU-minutes
+- **What:** the whole CI run must cost at most 120 CPU-minutes (user plus system time of
+  `.ci/run`). The sign-off at the converged step took 9581 s of CPU for the macro alone on
+  837bb39.
+- **Cause:** the converged step costs about twice the previous one inside the pulses' windows, and
+  psd and func hold that step through the kick and the discharge of every pulse.
+- **Attempts:** each is a change with its measured saving and the figures it moved.
+  - The core's own benches on the merged extraction with the loop resistors: 254 to 109 s of CPU
+    for hp_core's runs.
+  - mc on a 16-bit de Bruijn pattern (-36 %) and a 100 ps bound (about -20 %), within 0.004 dB a
+    sample.
+  - tau and tautop with the fine step only around their one charge (-63 % and -38 %).
+  - psd on PRBS5 at every rate (3689 s against 6352 s for the ten runs), within 0.003 dB.
+  - Tried and dropped: func's 500 Mpps transient on the error control (17 s less a corner, but its
+    floor read 0.18 dB off), and no fine step in the kick windows at 100 and 50 Mpps (10 to 20 %
+    less on those runs, but psd_peak at tt read 0.087 dB off the 1.5 ps bound).
+- **Result:** see the CI record (Records) and `ci_cpu_time` in signoff/pending.
+- **Runs:** the bench cost table under Records; scratch decks of psd and func at 100 and 50 Mpps
+  without the kick window at tt, ss_hot, ff_hot and ff_cold; func at tt and ss_hot with its
+  500 Mpps transient on the error control.
