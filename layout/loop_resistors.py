@@ -5,6 +5,8 @@ import collections
 import re
 import sys
 
+from merge_fingers import NetlistError, logical_lines
+
 # Estimated series resistance of each path, in ohm at 27 C. A row names a drawn device as the
 # merged extraction shows it (model, gate, the two channel or resistor ends, total width in um),
 # the net that leaves its terminals (where: "ds" drain and source, "g" gate, "ends" a resistor's
@@ -67,10 +69,6 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 TC1 = 3.53e-3
 
 
-class NetlistError(ValueError):
-    pass
-
-
 def si_value(text, where):
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", text.strip().lower())
     if not match:
@@ -112,19 +110,6 @@ class Device:
 
     def text(self):
         return " ".join([self.name] + self.nets + [self.model] + self.params)
-
-
-def logical_lines(text):
-    lines = []
-    for line_number, raw in enumerate(text.splitlines(), 1):
-        line = raw.rstrip()
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("line %d: continuation with nothing before it" % line_number)
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((line_number, line))
-    return lines
 
 
 def parse(text):
