@@ -1,4 +1,4 @@
-* drv: driver delay from a to g and the g to gb skew on the core alone, one 1 bit at 1 Gpps, range 0
+* drv: driver delay from a to g, g's edges and the g to gb skew on the core alone, 1 Gpps, range 0
 .include core_common.inc
 
 * the core, with VDDA joined to VDD as in the macro
@@ -24,5 +24,24 @@ let a_to_g_rise_ps = (tg_rise - ta_rise) * 1e12
 let skew_start_ps = (tgb_rise - tg_fall) * 1e12
 let skew_end_ps = (tgb_fall - tg_rise) * 1e12
 let g_low_ps = (tg_rise - tg_fall) * 1e12
-print a_to_g_fall_ps a_to_g_rise_ps skew_start_ps skew_end_ps g_low_ps
+
+* g's own edges, 10 to 90 %
+let v10 = 0.1 * vnom
+let v90 = 0.9 * vnom
+meas tran tg_fall90 when v(xdut.g)=$&v90 fall=1
+meas tran tg_fall10 when v(xdut.g)=$&v10 fall=1
+meas tran tg_rise10 when v(xdut.g)=$&v10 rise=1
+meas tran tg_rise90 when v(xdut.g)=$&v90 rise=1
+let g_fall_ps = (tg_fall10 - tg_fall90) * 1e12
+let g_rise_ps = (tg_rise90 - tg_rise10) * 1e12
+
+* gb's edges, 10 to 90 %
+meas tran tgb_rise10 when v(xdut.gb)=$&v10 rise=1
+meas tran tgb_rise90 when v(xdut.gb)=$&v90 rise=1
+meas tran tgb_fall90 when v(xdut.gb)=$&v90 fall=1
+meas tran tgb_fall10 when v(xdut.gb)=$&v10 fall=1
+let gb_rise_ps = (tgb_rise90 - tgb_rise10) * 1e12
+let gb_fall_ps = (tgb_fall10 - tgb_fall90) * 1e12
+print a_to_g_fall_ps a_to_g_rise_ps skew_start_ps skew_end_ps g_low_ps g_fall_ps g_rise_ps
+print gb_rise_ps gb_fall_ps
 .endc

@@ -27,29 +27,30 @@ xn2r g2 r1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * gives g3 a 50 ps fall, which sets g's rise
 xp3 g3 g2 VDD VDD sg13_lv_pmos w=11.0u l=0.13u ng=3
 xn3 g3 g2 VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=2
-* stage 4: PMOS 32 um -> g rise 55 ps (tt, extracted). A wider PMOS mostly loads g3, whose slope
-* sets the rise: 64 um rose 10 ps faster for ~100 fJ more a pulse (schematic). 4 um fingers
+* stage 4: PMOS 32 um -> g rise 62 ps (10 to 90 %, tt, drv bench). A wider PMOS mostly loads g3,
+* whose slope sets the rise: 64 um rose 10 ps faster for ~100 fJ more a pulse (schematic). 4 um
+* fingers
 xp4 g g3 VDD VDD sg13_lv_pmos w=32.0u l=0.13u ng=8
-* NMOS 12 um -> g fall 56 ps (tt), 82 ps (ss_hot). A slower fall cuts the kick but delays the
-* switch at ss, where the charge window is shortest
+* NMOS 12 um -> g fall 62 ps (tt), 91 ps (ss_hot), drv bench. A slower fall cuts the kick but
+* delays the switch at ss, where the charge window is shortest
 xn4 g g3 VSS VSS sg13_lv_nmos w=12.0u l=0.13u ng=3
 
 * ---------------- gb chain, off g1 ----------------
 * The splitter's other arm is B1 and the output stage: two stages, each at about twice the
-* fan-out of g's last three, so that gb follows g within 10 ps at every corner (extracted)
+* fan-out of g's last three, so that gb follows g within 6 ps at every corner (drv bench)
 * B1: NAND2 of g1 and r1_n, so that b1 is held high and gb low in range 1 with g.
-* PMOS 2.9 um: gb falls 0 to 6 ps after g rises (extracted, every corner; 0.3 ps before it at
+* PMOS 2.9 um: gb falls up to 6 ps after g rises (drv bench, every corner; 1.3 ps before it at
 * ss_hot), so the dummy does not pull vs down before the discharge starts
 xbp1a b1 g1 VDD VDD sg13_lv_pmos w=2.9u l=0.13u ng=2
 * range gate PMOS: holds b1 high in range 1 (static)
 xbp1b b1 r1_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-* NMOS stack: g1 on top. 2.4 um puts gb's rise 1 to 4 ps ahead of g's fall, where the kick of
-* the whole circuit is least. The range gate below (on in range 0) is twice as wide, so that it
-* adds little series resistance and no load on g1
+* NMOS stack: g1 on top. 2.4 um puts gb's rise up to 3 ps ahead of g's fall (drv bench), where
+* the kick of the whole circuit is least. The range gate below (on in range 0) is twice as wide,
+* so that it adds little series resistance and no load on g1
 xbn1a b1 g1 b1m VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 xbn1b b1m r1_n VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=4
-* output on ~0.1 pF: PMOS 15 um for a 66 ps rise (follows g's fall), NMOS 10 um for a 53 ps
-* fall (follows g's rise), tt, extracted
+* output on ~0.1 pF: PMOS 15 um for a 77 ps rise (follows g's fall), NMOS 10 um for a 61 ps
+* fall (follows g's rise), 10 to 90 %, tt, drv bench
 xbp4 gb b1 VDD VDD sg13_lv_pmos w=15.0u l=0.13u ng=4
 xbn4 gb b1 VSS VSS sg13_lv_nmos w=10.0u l=0.13u ng=3
 
@@ -63,9 +64,9 @@ xtpx ax r1_n a VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 xhx ax r1_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * stage 1: 1.5x of g's. A wider stage needs a wider pass gate, which slows a in range 0
 xp1ax x1 ax VDD VDD sg13_lv_pmos w=12.0u l=0.13u ng=8
-* NMOS 6 um (3.8 before): x1 falls sooner, which ends gx's window earlier. gx low outlasted a
-* low by 72 ps at tt and 118 ps at ss_hot, which lifted range 1's 500 Mpps line at ss_hot to 3 dB
-* over its 50 Mpps line; now 41 and 68 ps (dbg deck, extracted)
+* NMOS 6 um (3.8 before): x1 falls sooner, which ends gx's window earlier. The longer window
+* lifted range 1's 500 Mpps line at ss_hot to 3 dB over its 50 Mpps line (design notes, "Range 1
+* at ss_hot: the floor against the spread")
 xn1ax x1 ax VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=4
 * stages 2 to 4: about 2.2x of g's, same skews and finger widths (gx carries ~2.3x g's load)
 xp2x x2 x1 VDD VDD sg13_lv_pmos w=15.0u l=0.13u ng=4

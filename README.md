@@ -53,12 +53,15 @@ as schematics and the estimated wire loads outside the core in ip/hatpulse.spice
 (1.32 V, fast passives). Range 0 runs at 100, 200, 500 and 1000 Mpps, range 1 at 50, 100, 250 and
 500 Mpps. No figure is from the model.
 
-The schematic columns are the last whole sign-off on the schematic, with an earlier driver, in
-which every locked row with a bench was met. The extracted columns are `signoff run
-signoff/hatpulse.toml -j 8` on fb33a54 (the present circuit, the coil at Q = 10 at the pulse's
-peak, the loop resistors, and the step control that reads psd_peak within 0.031 dB of a 1.5 ps
-bound at every row's worst point). Its summary table prints every status as "on the schematic",
-although each run's netlist holds hp_core as the extraction (build/pex/hp_core.spice).
+The schematic columns are the last whole sign-off on the schematic, `signoff run
+signoff/hatpulse.toml -j 6` recorded with b315557 (2026-12-21), with an earlier driver and the
+previous step control, in which every locked row with a bench was met. The extracted columns are
+`signoff run signoff/hatpulse.toml -j 8` on fb33a54 (2026-12-22): the present circuit, the coil at
+Q = 10 at the pulse's peak, the loop resistors, and the step control that reads psd_peak within
+0.031 dB of a 1.5 ps bound at every row's worst point. Later commits changed comments, documents
+and the bench cost of mc (within 0.004 dB a sample), and added the drv bench's edge figures. Its
+summary table prints every status as "on the schematic", although each run's netlist holds
+hp_core as the extraction (build/pex/hp_core.spice).
 
 | row | limit | schematic, tt | schematic, worst corner | extracted, tt | extracted, worst corner | status (extracted) |
 |---|---|---|---|---|---|---|

@@ -75,15 +75,16 @@ be trimmed to zero, but it cost about 90 fJ a pulse more. A transmission gate as
 was slower at ss than the inverter it had to match, because each of its devices sees only half the
 supply as gate drive at mid-swing (failure notes below).
 
-The edges are shaped on purpose. g rises in about 60 ps (10-90 %, tt, extracted; 87 ps at
-ss_hot), so the discharge device turns on in a step. g falls in about 61 ps (90 ps at ss_hot)
-through the 12 um NMOS of stage 4 alone, because g3 rises fast. A slower fall lowers the kick but
-delays the moment at which hp_dis is off, and that delay is largest at ss, where the window is
-already the shortest. gb rises with g's fall and falls with g's rise. Its rise is trimmed 1 to 4
-ps ahead of g's fall, on the side where the whole circuit's kick was least in an earlier trim (6.5 %
-at tt 8 ps ahead, against 8.3 % with gb on time), and its fall comes 0 to 6 ps after g's rise
-(0.3 ps before it at ss_hot), so that the dummy does not pull vs down before the discharge starts
-(dbg and drv decks, extracted).
+The edges are shaped on purpose. g rises in 62 ps (10-90 %, tt; 87 ps at ss_hot, 44 ps at
+ff_cold), so the discharge device turns on in a step. g falls in 62 ps (91 ps at ss_hot) through
+the 12 um NMOS of stage 4 alone, because g3 rises fast. A slower fall lowers the kick but delays
+the moment at which hp_dis is off, and that delay is largest at ss, where the window is already
+the shortest. gb rises with g's fall and falls with g's rise (77 and 61 ps at tt). Its rise is
+trimmed up to 3 ps ahead of g's fall, on the side where the whole circuit's kick was least in an
+earlier trim (6.5 % at tt 8 ps ahead, against 8.3 % with gb on time), and its fall comes up to
+6 ps after g's rise (1.3 ps before it at ss_hot), so that the dummy does not pull vs down before
+the discharge starts. These figures are the drv bench's at the five corners on the extracted core
+with its loop resistors (`signoff sim signoff/hp_core.toml drv`).
 
 The window at g is stretched a little. g1 falls later than it rises (8 um PMOS, 3.5 um NMOS) and
 g2 rises later than it falls, which gives back what stage 4's fall takes. With a 2.5 um NMOS the
@@ -101,8 +102,10 @@ range 0. A larger pass gate moved g's start 18 ps later at ss in range 0, so the
 and gx comes 90 to 115 ps after g would (tt, extracted). With g running in range 1 as well, that
 lag let hp_dis's base segment start the discharge alone, and range 1 fell 6 to 8 dB on the
 extracted core (failure note "gx late in range 1"). g is therefore held low in range 1, and gx's
-lag is only a longer latency there. gx's window is its own: its stage-1 NMOS (6 um) ends it 41 ps
-after a's at tt and 68 ps at ss_hot (dbg deck, extracted), where it was 72 and 118 ps with 3.8 um.
+lag is only a longer latency there. gx's window is its own: its stage-1 NMOS (6 um) ends it
+sooner than 3.8 um did, which brought range 1's 500 Mpps line at ss_hot back under its 50 Mpps
+line ("Range 1 at ss_hot: the floor against the spread"). That trial read gx's window on a scratch
+deck, so its figures stay in the failure note.
 
 The loads count the gate in inversion (W L Cox with Cox about 12.8 fF/um^2) and the drawn wiring of
 the extracted core (signoff/hp_core.toml).
@@ -414,7 +417,8 @@ and the edge that the driver gives g through its own wiring.
 
 bench/drv.sp drives the core alone as the core bench does (one 250 ps window on a, 1 Gpps, range 0)
 and reads the driver's timing at 50 % of VDD. a_to_g_fall_ps and a_to_g_rise_ps are the delays from
-a to g at the start and the end of the charge window, and g_low_ps is the window at g.
+a to g at the start and the end of the charge window, and g_low_ps is the window at g. g_fall_ps,
+g_rise_ps, gb_rise_ps and gb_fall_ps are the output edges from 10 to 90 %.
 skew_start_ps is gb's rise less g's fall, and skew_end_ps gb's fall less g's rise, so a positive skew
 means gb is late. The rows on the two delays (300 ps at the slow corners) are in
 signoff/hp_core.toml, and the skews are printed at every corner.
