@@ -104,8 +104,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - The split was built, then replaced by PRBS5 at every rate, which reads the top rates'
        figures within 0.003 dB of PRBS7 (design notes, "PRBS7 at the top rates"). The range-1 psd
        run at tt was timed (1483 s wall at the 5 ps bound on the schematic, 2001 s of CPU on the
-       first extraction). CI's CPU and wall time are recorded in doc/design-notes.md (pending
-       ``ci_cpu_time`` and ``ci_wall_time``).
+       first extraction). CI took 1107 s of wall time and 109.1 CPU-minutes on a clean clone
+       (doc/design-notes.md, Records).
    * - F8
      - At 1 Gpps the driver's edge charge, drawn over the 1 nH bond wire as charging starts, sags
        VDD and rings, and costs 0.3 to 0.6 dB of line level.
@@ -265,8 +265,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - Partly met. The core extracts to 378 devices, and its parallel fingers are merged into 84
        instances for simulation (same figures to every printed digit on the core bench). psd and
        func hold a fine step only around each pulse below 1 Gpps, the static bench pins run on
-       resistors, and the lead-in is a fixed time. The CPU budget is now measured as R15 asks
-       (pending ``ci_cpu_time``).
+       resistors, and the lead-in is a fixed time. The whole CI run takes 109.1 CPU-minutes,
+       measured as R15 asks.
    * - R8
      - Feedthrough cancellation depends on how well the dummies match hp_dis, yet the locked
        mismatch row is run at 100 Mpps, where the kick hardly matters, and cannot see a mismatch at
@@ -398,7 +398,8 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - low
      - The budget of 120 CPU-minutes is the user plus system time of ``.ci/run``.
      - ``.ci/run`` under /usr/bin/time on a clean clone.
-     - Measured (design notes, Records; pending ``ci_cpu_time`` while over budget).
+     - Met. ``.ci/run`` on a clean clone took 109.1 CPU-minutes (user plus system) in 1107 s of
+       wall time, after the attempts in the design notes ("Sign-off over its 120 CPU-minutes").
    * - W1
      - dt held at 49 to 75 ps everywhere would spread ss_hot, range 0, 4.6 to 5.4 dB.
      - high

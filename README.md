@@ -100,6 +100,10 @@ at tt (range 0 / 1), 40 to 146 over the corners in range 0; kick_pct 9.7 / 2.2 %
 19.5 % at ss_hot in range 0; VDD droop at the top rate 2.07 / 5.97 % at tt, up to 8.74 % (ff_hot,
 range 1), because the decap sits 10 to 15 ohm of metal from the driver's output stage.
 
+`.ci/run` on a clean clone of e905946 took 1107 s of wall time and 109.1 CPU-minutes (user plus
+system time, which `.ci/run` prints at its end) on the 8-core machine; the macro's sign-off
+(spec rows and both circuit faults) is most of it.
+
 The drawn core (doc/hp_core_layout.png, 86.1 x 341.7 um, 378 extracted devices) has its own
 sign-off, `signoff run signoff/hp_core.toml`, on the same netlist the macro's benches run. DRC is
 clean and LVS matches. The extracted core reads a to g at most 264 / 286 ps (ss_cold, start /

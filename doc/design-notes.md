@@ -684,6 +684,14 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
   | ss_bcs | 2.32 / 1.66 | 136 / 71 | 14.7 / 1.0 | 135 | 4.15 to 9.42 | 4.34 to 8.78 |
   | ff_wcs | 2.82 / 2.01 | 40 / 46 | 9.9 / 4.1 | 101 | 3.73 to 9.09 | 3.93 to 8.11 |
 
+- **CI at the converged step.** `/usr/bin/time bash .ci/run` on a clean clone of e905946 with an
+  empty HOME, nothing else running: exit 0, **1107 s wall**, 6514 s user and 31 s system time
+  (109.1 CPU-minutes; `.ci/run` printed the same from bash's times). pytest: 230 passed, 2
+  expected failures. `signoff run signoff/hatpulse.toml` ended SIGNOFF OPEN (spec 780 s, both
+  circuit faults caught in 279 s) and `signoff run signoff/hp_core.toml` SIGNOFF OPEN (edge_term
+  pending), every failure in signoff/pending. The later commits add the drv bench's edge figures,
+  comments and documents, and were checked with pytest and `signoff run signoff/hp_core.toml`.
+
 ## Failures and their fixes
 
 ### Feedthrough kick far above the plan's estimate (F2)
@@ -1552,7 +1560,9 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
   - Tried and dropped: func's 500 Mpps transient on the error control (17 s less a corner, but its
     floor read 0.18 dB off), and no fine step in the kick windows at 100 and 50 Mpps (10 to 20 %
     less on those runs, but psd_peak at tt read 0.087 dB off the 1.5 ps bound).
-- **Result:** see the CI record (Records) and `ci_cpu_time` in signoff/pending.
+- **Result:** `.ci/run` on a clean clone of e905946 with an empty HOME took 6514 s user and 31 s
+  system time (109.1 CPU-minutes) in 1107 s of wall time, so the budget holds with 11 minutes to
+  spare and CI is within its 30 minutes (Records).
 - **Runs:** the bench cost table under Records; scratch decks of psd and func at 100 and 50 Mpps
   without the kick window at tt, ss_hot, ff_hot and ff_cold; func at tt and ss_hot with its
   500 Mpps transient on the error control.
