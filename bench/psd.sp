@@ -26,8 +26,8 @@ ren en_i en {rpin}
 * Step control. The step grid (carriers at 18 GHz) holds the step near 2.4 ps through the kick
 * and the discharge of every pulse, and ngspice's error control with a 100 ps bound takes the
 * idle time between. 1 Gpps, where the windows would cover every cycle, runs at a plain 2 ps
-* bound. Both read psd_peak within 0.02 dB of a 1.5 ps bound at the rows' worst points, where
-* the 4.8 ps grid and the 5 ps bound read up to 0.23 dB off (doc/design-notes.md, "PSD step
+* bound. Both read psd_peak within 0.031 dB of a 1.5 ps bound at the rows' worst points, where
+* the 4.8 ps grid and the 5 ps bound read up to 0.30 dB off (doc/design-notes.md, "PSD step
 * control" and "PSD step error at the worst points").
 if r1sel < 0.5
   alterparam tb=1n
