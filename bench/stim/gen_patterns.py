@@ -176,15 +176,9 @@ def windows(bits, en, tb):
                              % (start, end, WINDOW_RAMP))
     if not tb > 0:
         raise ValueError("bit period %r s" % tb)
-    found = []
-    for k in emitted(bits, en):
-        for edge, (start, end) in ((k + 1.0, KICK_WINDOW), (k + 1.25, DISCHARGE_WINDOW)):
-            a, b = edge * tb + start, edge * tb + end
-            if found and a <= found[-1][1] + 2 * WINDOW_RAMP:
-                found[-1] = (found[-1][0], max(found[-1][1], b))
-            else:
-                found.append((a, b))
-    return found
+    return merged((edge * tb + start, edge * tb + end)
+                  for k in emitted(bits, en)
+                  for edge, (start, end) in ((k + 1.0, KICK_WINDOW), (k + 1.25, DISCHARGE_WINDOW)))
 
 
 def charge_windows(bits, en, tb):
@@ -193,9 +187,14 @@ def charge_windows(bits, en, tb):
     merged where they touch."""
     if not tb > 0:
         raise ValueError("bit period %r s" % tb)
+    return merged(((k + 1.0) * tb, (k + 1.25) * tb + CHARGE_END) for k in emitted(bits, en))
+
+
+def merged(spans):
+    """Spans (start, end) in rising order of start, joined where they touch or their ramps
+    would overlap."""
     found = []
-    for k in emitted(bits, en):
-        a, b = (k + 1.0) * tb, (k + 1.25) * tb + CHARGE_END
+    for a, b in spans:
         if found and a <= found[-1][1] + 2 * WINDOW_RAMP:
             found[-1] = (found[-1][0], max(found[-1][1], b))
         else:
