@@ -4,10 +4,11 @@ Hatpulse design review
 This table is the project's record of the findings against the Hatpulse plan: the review before
 design (F1 to F10), the three cases of the second review (C1 to C3), the plan's revisions after the
 first sign-off of the whole circuit at all five corners (R1 to R8) and the review of those revisions
-(V1 to V5), then the revisions after the first sign-off on the extracted core (R9 to R15) and their
-review (W1 to W5). Each row gives the case that fails, the fix, the test or run that settles it and where
-it stands. Severity is high when a binding row of the specification fails, medium when one of the
-plan's budgets or margins fails, and low for a measurement or cost issue.
+(V1 to V5), then the revisions after the first sign-off on the extracted core (R9 to R15), their
+review (W1 to W5) and the spread at the low supply (D1). Each row gives the case that fails, the
+fix, the test or run that settles it and where it stands. Severity is high when a binding row of the
+specification fails, medium when one of the plan's budgets or margins fails, and low for a
+measurement or cost issue.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +439,13 @@ plan's budgets or margins fails, and low for a measurement or cost issue.
      - signoff/pending.
      - Done: psd_peak_min and psd_spread are listed as missed with the converged figures and the
        cause.
+   * - D1
+     - Range 0's spread fails by more at 1.08 V (ff at -40 and 85 C, tt at 85 C); make crossings
+       runs no PSD.
+     - high
+     - Documents say so.
+     - None yet.
+     - Open, with psd_spread.
 
 A status is set from the latest whole sign-off run (``signoff run signoff/hatpulse.toml``, every
 row at the five corners, with hp_core as its extraction), from ``signoff run signoff/hp_core.toml`` for the drawn core,

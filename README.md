@@ -69,7 +69,7 @@ hp_core as the extraction (build/pex/hp_core.spice).
 | function | 0 bits | 0 | 0 at every corner | 0 | 16 (ss_hot, range 0, 100 M) | missed; pending |
 | psd_peak_max | <= -41.3 dBm/MHz | -47.69 (range 0, 500 M) | -44.86 (ff_cold, range 0, 500 M) | -48.55 (range 0, 1 G) | -45.12 (ff_cold, range 0, 1 G) | met |
 | psd_peak_min | >= -56 dBm/MHz | -50.99 (range 1, 50 M) | -55.08 (ss_hot, range 1, 500 M) | -51.81 (range 1, 50 M) | -56.08 (ss_hot, range 0, 100 M) | missed; pending |
-| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | 3.06 (range 0), 2.15 (range 1) | 3.06 (tt, range 0) | missed; pending |
+| psd_spread | <= 3 dB | 2.50 (range 0), 1.35 (range 1) | 2.56 (ss_hot, range 0) | 3.06 (range 0), 2.15 (range 1) | 3.06 (tt, range 0), worst of the five sign-off corners; range 0 fails by more at 1.08 V with fast or typical devices | missed; pending |
 | band_width (-10 dB) | >= 1.5 GHz | 3.46 (range 1, 500 M) | 2.94 (ss_cold, range 1, 500 M) | 3.19 (range 0, 1 G) | 3.08 (ss_hot, range 0, 1 G) | met |
 | band_low_edge | 3.1 to 10.6 GHz | 3.19 (range 0, 1 G) | 3.14 (ss_cold, range 0, 1 G) | 3.77 (range 0, 200 M) | 3.44 (ss_hot, range 0, 100 M) | met |
 | band_high_edge | 3.1 to 10.6 GHz | 9.38 (range 0, 1 G) | 9.77 (ff_cold, range 0, 200 M) | 8.02 (range 0, 200 M) | 8.75 (ff_cold, range 0, 200 M) | met |
@@ -80,7 +80,7 @@ hp_core as the extraction (build/pex/hp_core.spice).
 | logic_failures, logic_unknown_after_reset | 0 | - | - | - | - | logic RTL not built; pending |
 | flow_route_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | - | - | - | - | flow not built; pending |
 | reject_2ghz (stretch) | >= 15 dB | 20.2 | 20.0 (ss_hot, range 0) | 22.6 | 20.4 (ss_hot, range 0) | met |
-| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | 3.06 | 3.06 (tt, range 0) | missed |
+| psd_spread_stretch (stretch) | <= 1.5 dB | 2.50 | 2.56 (ss_hot, range 0) | 3.06 | 3.06 (tt, range 0), worst of the five sign-off corners; range 0 fails by more at 1.08 V with fast or typical devices | missed |
 | top_rate_vc_mismatch (own row, 30 samples) | <= 0.059 sigma/mean | 0.073 | - | 0.036 | - | met |
 | top_rate_kick_mismatch (own row, 30 samples) | <= 0.5 mV | 0.275 | - | 0.188 | - | met |
 

@@ -675,7 +675,9 @@ because hp_sw still conducts there: at tt a release 5 ps earlier reads edge_mv 1
 
 - **Crossed corners on the present circuit (extracted, loop resistors).** `make crossings`
   (`signoff run signoff/sweeps/crossings.toml -j 3`) on 837bb39: SIGNOFF PASS, 213 s of CPU in 76 s.
-  Nothing missed, so no case became a row of hatpulse.toml.
+  The block benches held at every crossed corner, ff_hot_lv included. The macro's range-0 PSD
+  spread, which these benches do not measure, fails at ff_hot_lv (and at 1.08 V with fast devices
+  at -40 C and typical devices at 85 C), by more than at the five sign-off corners.
 
   | corner | tau_ratio (range 0 / 1) | dt_ps (range 0 / 1) | kick_pct (range 0 / 1) | core t_dis_ps | shaper band, range 0 (GHz) | shaper band, range 1 (GHz) |
   |---|---|---|---|---|---|---|
